@@ -1,0 +1,6 @@
+* WENDRA macro
+
+.subckt wendra RFP RFN VOUT VREF PG VSS
+XMATCH RFP RFN wendra_match
+XRECT RFP RFN VOUT VSS wendra_rect
+.ends wendra
