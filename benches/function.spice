@@ -1,7 +1,10 @@
-WENDRA function at -10 dBm into 50 kOhm
+WENDRA function: whole macro at -10 dBm into 50 kOhm on 100 pF
 .include benches/board.spice
 .include spice/wendra.spice
-.param pav_dbm=-10 cstore=10p vpreset=1.0 rload=50k
+
+.param pav_dbm=-10 rload=50k cstore=5p vpreset=1.0
+.csparam pav_dbm={pav_dbm}
+.csparam rload={rload}
 
 XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
 VIP CP RFP 0
@@ -9,14 +12,30 @@ VIN CN RFN 0
 XPAD RFP RFN 0 wendra_pads
 XDUT RFP RFN VOUT VREF PG 0 wendra
 VREF VREF 0 {vref}
-CSTORE VOUT 0 {cstore}
-RLOAD VOUT 0 {rload}
+XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 .ic v(VOUT)={vpreset}
 
 .control
 set num_threads=1
-tran 20p 1.5u 0 uic
-meas tran vout_pre avg v(VOUT) from=1.3u to=1.5u
-print vout_pre
+set wr_singlescale
+set wr_vecnames
+save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
+
+* settle on 5 pF, then 600 cycles on 100 pF
+tran 20p 1.5u 0 20p
+meas tran vsettle avg v(VOUT) from=1.27u to=1.5u
+alterparam vpreset = $&vsettle
+alterparam cstore = 100p
+reset
+tran 20p 1.3857u 0.92u 20p
+let vrfp = v(RFP)
+let irfp = i(VIP)
+let vrfn = v(RFN)
+let irfn = i(VIN)
+let vout = v(VOUT)
+let pav = 0*time + pav_dbm
+let rl = 0*time + rload
+let cs = 0*time + 100e-12
+wrdata function.dat vrfp irfp vrfn irfn vout pav rl cs
 .endc
 .end

@@ -143,6 +143,21 @@ def peak(x, y):
     return float(x[index]), float(y[index])
 
 
+def vertex(x, y):
+    """Peak of a sampled curve refined by the parabola through the largest sample and its neighbours."""
+    x, y = _curve(x, y)
+    index = int(np.argmax(y))
+    if index == 0 or index == len(y) - 1:
+        raise MeasurementError("the peak lies at the end of the sweep")
+    x0, x1, x2 = x[index - 1:index + 2]
+    y0, y1, y2 = y[index - 1:index + 2]
+    a, b, c = np.polyfit([x0, x1, x2], [y0, y1, y2], 2)
+    if a >= 0:
+        return float(x1), float(y1)
+    where = float(np.clip(-b / (2 * a), x0, x2))
+    return where, float(np.polyval([a, b, c], where))
+
+
 def band(x, y, share):
     """Ends of the contiguous span around the peak where y holds at least share of the peak.
 

@@ -1,0 +1,40 @@
+WENDRA clamp: whole macro from zero at 0 dBm into 100 kOhm on 100 pF and on 20 pF
+.include benches/board.spice
+.include spice/wendra.spice
+
+.param pav_dbm=0 rload=100k cstore=100p
+
+XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
+VIP CP RFP 0
+VIN CN RFN 0
+XPAD RFP RFN 0 wendra_pads
+XDUT RFP RFN VOUT VREF PG 0 wendra
+VREF VREF 0 {vref}
+XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2)
+
+* every node from zero, RF on at once
+tran 20p 4u 0 20p uic
+let vrfp = v(RFP)
+let vrfn = v(RFN)
+let vout = v(VOUT)
+let vgp1 = v(xdut.xrect.gp1)
+let vgp2 = v(xdut.xrect.gp2)
+wrdata clamp_100p vrfp vrfn vout vgp1 vgp2
+
+alterparam cstore = 20p
+reset
+tran 20p 4u 0 20p uic
+let vrfp = v(RFP)
+let vrfn = v(RFN)
+let vout = v(VOUT)
+let vgp1 = v(xdut.xrect.gp1)
+let vgp2 = v(xdut.xrect.gp2)
+wrdata clamp_20p vrfp vrfn vout vgp1 vgp2
+.endc
+.end

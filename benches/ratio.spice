@@ -1,0 +1,67 @@
+WENDRA ratio: self-biased rectifier against its conventional peer, no limiter
+.include benches/board.spice
+.include spice/wendra_fx.spice
+
+.param pav_dbm=-20 cstore=3p preset_sb=0.2 preset_fx=0.2
+.csparam rload={rload}
+
+* SELF-BIASED
+XANTS CPS CNS 0 wendra_antenna pav_dbm={pav_dbm}
+VIPS CPS RFPS 0
+VINS CNS RFNS 0
+XPADS RFPS RFNS 0 wendra_pads
+XMATS RFPS RFNS wendra_match
+XSB RFPS RFNS VOUTS 0 wendra_rect
+XLOADS VOUTS 0 wendra_load cstore={cstore} rload={rload}
+
+* CONVENTIONAL PEER
+XANTF CPF CNF 0 wendra_antenna pav_dbm={pav_dbm}
+VIPF CPF RFPF 0
+VINF CNF RFNF 0
+XPADF RFPF RFNF 0 wendra_pads
+XMATF RFPF RFNF wendra_match
+XFX RFPF RFNF VOUTF 0 wendra_fx
+XLOADF VOUTF 0 wendra_load cstore={cstore} rload={rload}
+
+.ic v(VOUTS)={preset_sb} v(VOUTF)={preset_fx}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(RFPS) v(RFNS) v(VOUTS) vips#branch vins#branch v(RFPF) v(RFNF) v(VOUTF) vipf#branch vinf#branch
+
+* both rectifiers in one transient, -20 to 0 dBm a dB apart
+let step = 0
+while step < 21
+  let level = -20 + step
+  alterparam pav_dbm = $&level
+  alterparam cstore = 3p
+  reset
+  tran 20p 1.5u 0 20p
+  meas tran settle_sb avg v(VOUTS) from=1.27u to=1.5u
+  meas tran settle_fx avg v(VOUTF) from=1.27u to=1.5u
+  alterparam preset_sb = $&settle_sb
+  alterparam preset_fx = $&settle_fx
+  alterparam cstore = 100p
+  reset
+  tran 20p 1.3857u 0.92u 20p
+  let pav = 0*time + level
+  let rl = 0*time + rload
+  let cs = 0*time + 100e-12
+  let vrfp = v(RFPS)
+  let irfp = i(VIPS)
+  let vrfn = v(RFNS)
+  let irfn = i(VINS)
+  let vout = v(VOUTS)
+  wrdata sb_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let vrfp = v(RFPF)
+  let irfp = i(VIPF)
+  let vrfn = v(RFNF)
+  let irfn = i(VINF)
+  let vout = v(VOUTF)
+  wrdata fx_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,160 @@
+"""Figures of the RF benches, from the points that their decks write."""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+from wendra import measure
+from wendra.measure import MeasurementError, emit
+
+FREQUENCY = 433e6
+AVERAGED_CYCLES = 200
+COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
+
+
+# ONE OPERATING POINT
+
+def operating_point(path):
+    """Available power, pin power, load power, PCE, match efficiency and VOUT of one point."""
+    table = measure.read_table(path, COLUMNS)
+    t = table["time"]
+    start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
+
+    pav_dbm = float(table["pav"][-1])
+    rload = float(table["rl"][-1])
+    cstore = float(table["cs"][-1])
+    p_available = 1e-3 * 10 ** (pav_dbm / 10)
+    p_pins = measure.pin_power(t, table["vrfp"], table["irfp"], table["vrfn"], table["irfn"], start, stop)
+    p_load = measure.load_power(t, table["vout"], rload, cstore, start, stop)
+    vout = measure.average(t, table["vout"], start, stop)
+    return {
+        "pav_dbm": pav_dbm,
+        "p_pins": p_pins,
+        "p_load": p_load,
+        "pce": measure.efficiency(p_load, p_pins),
+        "match": p_pins / p_available,
+        "vout": vout,
+    }
+
+
+def sweep(folder, pattern):
+    """Operating points of a sweep, in rising available power."""
+    paths = sorted(glob.glob(os.path.join(folder, pattern)))
+    if not paths:
+        raise MeasurementError(f"no {pattern} in {folder}")
+    points = [operating_point(path) for path in paths]
+    points.sort(key=lambda point: point["pav_dbm"])
+    powers = [point["pav_dbm"] for point in points]
+    if len(set(powers)) != len(powers):
+        raise MeasurementError(f"{pattern} repeats an available power")
+    return points
+
+
+def column(points, key):
+    return np.array([point[key] for point in points])
+
+
+# BENCHES
+
+def function(folder):
+    point = operating_point(os.path.join(folder, "function.dat"))
+    emit("vout_v", point["vout"])
+    emit("pce_pct", 100 * point["pce"])
+    emit("match_eff_pct", 100 * point["match"])
+    emit("p_pins_uw", 1e6 * point["p_pins"])
+
+
+def pce(folder):
+    points = sweep(folder, "pce_*")
+    powers = column(points, "pav_dbm")
+    efficiencies = 100 * column(points, "pce")
+    where, best = measure.peak(powers, efficiencies)
+    emit("peak_pce_pct", best)
+    emit("peak_pav_dbm", where)
+    emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
+    for point in points:
+        emit(f"pce_{_tag(point['pav_dbm'])}_pct", 100 * point["pce"])
+    stress(sorted(glob.glob(os.path.join(folder, "pce_*"))))
+
+
+def sense(folder):
+    points = sweep(folder, "sense_*")
+    emit("pav_dbm", measure.level_crossing(column(points, "pav_dbm"), column(points, "vout"), 1.0))
+
+
+def ratio(folder):
+    peer = sweep(folder, "fx_*")
+    own = sweep(folder, "sb_*")
+    peer_powers = column(peer, "pav_dbm")
+    peer_pce = column(peer, "pce")
+    peer_peak, _ = measure.vertex(peer_powers, peer_pce)
+    where = peer_peak + 6
+    own_pce = measure.interpolate(column(own, "pav_dbm"), column(own, "pce"), where)
+    emit("pce_ratio", own_pce / measure.interpolate(peer_powers, peer_pce, where))
+    emit("peer_peak_dbm", peer_peak)
+    emit("peer_peak_pce_pct", 100 * measure.peak(peer_powers, peer_pce)[1])
+    emit("own_peak_pce_pct", 100 * measure.peak(column(own, "pav_dbm"), column(own, "pce"))[1])
+    emit("own_pce_at_6db_pct", 100 * own_pce)
+
+
+def _tag(pav_dbm):
+    return f"m{-pav_dbm:g}dbm" if pav_dbm < 0 else f"{pav_dbm:g}dbm"
+
+
+# DEVICE STRESS
+
+def stress(paths):
+    """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices over the given records."""
+    worst = {}
+    for path in paths:
+        table = measure.read_table(path, ["vrfp", "vrfn", "vout", "vgp1", "vgp2"])
+        for name, value in device_stress(table).items():
+            worst[name] = max(worst.get(name, 0.0), value)
+    for name in sorted(worst):
+        emit(f"{name}_v", worst[name])
+
+
+def device_stress(table):
+    rfp, rfn, vout = table["vrfp"], table["vrfn"], table["vout"]
+    halves = [(rfp, rfn, table["vgp1"]), (rfn, rfp, table["vgp2"])]
+    figures = {}
+    for drain, gate_n, gate_p in halves:
+        terminals = {
+            "mn": (gate_n, drain, 0.0 * drain),
+            "mp": (gate_p, drain, vout),
+        }
+        for device, (gate, node_d, node_s) in terminals.items():
+            for kind, value in (("vgs", gate - node_s), ("vgd", gate - node_d), ("vds", node_d - node_s)):
+                key = f"{device}_{kind}_max"
+                figures[key] = max(figures.get(key, 0.0), float(np.max(np.abs(value))))
+    return figures
+
+
+BENCHES = {
+    "function": function,
+    "pce": pce,
+    "sense": sense,
+    "ratio": ratio,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m wendra.rf {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
