@@ -16,7 +16,7 @@ XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2)
+save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
 * every node from zero, RF on at once
 tran 20p 4u 0 20p uic
@@ -25,7 +25,8 @@ let vrfn = v(RFN)
 let vout = v(VOUT)
 let vgp1 = v(xdut.xrect.gp1)
 let vgp2 = v(xdut.xrect.gp2)
-wrdata clamp_100p vrfp vrfn vout vgp1 vgp2
+let vgate = v(xdut.xlim.gate)
+wrdata clamp_100p vrfp vrfn vout vgp1 vgp2 vgate
 
 alterparam cstore = 20p
 reset
@@ -35,6 +36,7 @@ let vrfn = v(RFN)
 let vout = v(VOUT)
 let vgp1 = v(xdut.xrect.gp1)
 let vgp2 = v(xdut.xrect.gp2)
-wrdata clamp_20p vrfp vrfn vout vgp1 vgp2
+let vgate = v(xdut.xlim.gate)
+wrdata clamp_20p vrfp vrfn vout vgp1 vgp2 vgate
 .endc
 .end

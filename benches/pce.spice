@@ -18,7 +18,7 @@ XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2)
+save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
 * one point a dB: settle on 5 pF from the last point's level, then 600 cycles on 100 pF
 let step = 0
@@ -40,10 +40,11 @@ while step < 19
   let vout = v(VOUT)
   let vgp1 = v(xdut.xrect.gp1)
   let vgp2 = v(xdut.xrect.gp2)
+  let vgate = v(xdut.xlim.gate)
   let pav = 0*time + level
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
-  wrdata pce_$&step vrfp irfp vrfn irfn vout pav rl cs vgp1 vgp2
+  wrdata pce_$&step vrfp irfp vrfn irfn vout pav rl cs vgp1 vgp2 vgate
   let step = step + 1
 end
 .endc

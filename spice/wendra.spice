@@ -3,4 +3,5 @@
 .subckt wendra RFP RFN VOUT VREF PG VSS
 XMATCH RFP RFN wendra_match
 XRECT RFP RFN VOUT VSS wendra_rect
+XLIM VOUT VSS wendra_limiter
 .ends wendra

@@ -1,5 +1,3 @@
-"""Loop gain of the limiter from a double injection at the clamp gate."""
-
 import os
 import sys
 
@@ -63,8 +61,7 @@ def phase_margin(frequency, gain):
 
 
 def measure(directory):
-    names = ["frequency", "vs_re", "vs_im", "vg_re", "vg_im"]
-    voltage = read_table(os.path.join(directory, VOLTAGE_FILE), names)
+    voltage = read_table(os.path.join(directory, VOLTAGE_FILE), ["frequency", "vs_re", "vs_im", "vg_re", "vg_im"])
     current = read_table(os.path.join(directory, CURRENT_FILE), ["frequency", "is_re", "is_im", "ig_re", "ig_im"])
 
     frequency = voltage["frequency"]

@@ -99,6 +99,36 @@ def ratio(folder):
     emit("own_pce_at_6db_pct", 100 * own_pce)
 
 
+def clamp(folder):
+    worst = {}
+    for storage in ("100p", "20p"):
+        path = os.path.join(folder, f"clamp_{storage}")
+        table = measure.read_table(path, ["time", "vout", "vrfp", "vrfn", "vgp1", "vgp2", "vgate"])
+        t = table["time"]
+        suffix = "" if storage == "100p" else "_20p"
+        emit(f"vout_max{suffix}_v", float(np.max(table["vout"])))
+        start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
+        emit(f"vout_end{suffix}_v", measure.average(t, table["vout"], start, stop))
+        for name, value in device_stress(table).items():
+            worst[name] = max(worst.get(name, 0.0), value)
+    for name in sorted(worst):
+        emit(f"{name}_v", worst[name])
+
+
+def startup(folder):
+    table = measure.read_table(os.path.join(folder, "startup"), ["time", "vout", "pg"])
+    t = table["time"]
+    margin = table["pg"] - 0.5 * table["vout"]
+    rises = measure.crossings(t, margin, 0.0, "rise")
+    if margin[-1] <= 0 or len(rises) == 0:
+        raise MeasurementError("power-good is not high at the end of the start-up record")
+    # a glitch while the rail is still low does not count: PG must rise and stay high
+    rise = float(rises[-1])
+    emit("t_pgood_us", 1e6 * rise)
+    emit("pg_rises", len(rises))
+    emit("vout_at_pgood_v", measure.value_at(t, table["vout"], rise))
+
+
 def _tag(pav_dbm):
     return f"m{-pav_dbm:g}dbm" if pav_dbm < 0 else f"{pav_dbm:g}dbm"
 
@@ -109,7 +139,7 @@ def stress(paths):
     """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices over the given records."""
     worst = {}
     for path in paths:
-        table = measure.read_table(path, ["vrfp", "vrfn", "vout", "vgp1", "vgp2"])
+        table = measure.read_table(path, ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"])
         for name, value in device_stress(table).items():
             worst[name] = max(worst.get(name, 0.0), value)
     for name in sorted(worst):
@@ -129,6 +159,11 @@ def device_stress(table):
             for kind, value in (("vgs", gate - node_s), ("vgd", gate - node_d), ("vds", node_d - node_s)):
                 key = f"{device}_{kind}_max"
                 figures[key] = max(figures.get(key, 0.0), float(np.max(np.abs(value))))
+    if "vgate" in table:
+        gate = table["vgate"]
+        figures["clamp_vgs_max"] = float(np.max(np.abs(gate)))
+        figures["clamp_vgd_max"] = float(np.max(np.abs(gate - vout)))
+        figures["clamp_vds_max"] = float(np.max(np.abs(vout)))
     return figures
 
 
@@ -137,6 +172,8 @@ BENCHES = {
     "pce": pce,
     "sense": sense,
     "ratio": ratio,
+    "clamp": clamp,
+    "startup": startup,
 }
 
 

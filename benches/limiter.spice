@@ -1,0 +1,19 @@
+WENDRA limiter current against VOUT
+XDUT VOUT 0 wendra_limiter
+VOUT VOUT 0 {vdd}
+
+.control
+set num_threads=1
+dc VOUT 0.9 2.1 0.005
+let i_ua = -i(VOUT)*1e6
+meas dc i_1v0_ua find i_ua at=1.0
+meas dc i_1v2_ua find i_ua at=1.2
+meas dc i_1v3_ua find i_ua at=1.3
+meas dc i_1v4_ua find i_ua at=1.4
+meas dc i_1v5_ua find i_ua at=1.5
+meas dc i_1v6_ua find i_ua at=1.6
+meas dc i_1v8_ua find i_ua at=1.8
+meas dc i_1v95_ua find i_ua at=1.95
+meas dc i_2v0_ua find i_ua at=2.0
+.endc
+.end
