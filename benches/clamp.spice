@@ -19,7 +19,7 @@ set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
 * every node from zero, RF on at once
-tran 20p 4u 0 20p uic
+tran 40p 4u 0 40p uic
 let vrfp = v(RFP)
 let vrfn = v(RFN)
 let vout = v(VOUT)
@@ -30,7 +30,7 @@ wrdata clamp_100p vrfp vrfn vout vgp1 vgp2 vgate
 
 alterparam cstore = 20p
 reset
-tran 20p 4u 0 20p uic
+tran 40p 4u 0 40p uic
 let vrfp = v(RFP)
 let vrfn = v(RFN)
 let vout = v(VOUT)

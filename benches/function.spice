@@ -21,13 +21,13 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
-* settle on 5 pF, then 600 cycles on 100 pF
-tran 20p 1.5u 0 20p
-meas tran vsettle avg v(VOUT) from=1.27u to=1.5u
+* settle for 1 us on 5 pF, then 600 cycles on 100 pF
+tran 40p 1u 0 40p
+meas tran vsettle avg v(VOUT) from=0.77u to=1u
 alterparam vpreset = $&vsettle
 alterparam cstore = 100p
 reset
-tran 20p 1.3857u 0.92u 20p
+tran 40p 1.3857u 0.92u 40p
 let vrfp = v(RFP)
 let irfp = i(VIP)
 let vrfn = v(RFN)

@@ -15,5 +15,8 @@ meas dc i_1v6_ua find i_ua at=1.6
 meas dc i_1v8_ua find i_ua at=1.8
 meas dc i_1v95_ua find i_ua at=1.95
 meas dc i_2v0_ua find i_ua at=2.0
+
+* rail at which the limiter takes 5% of a 100 kOhm load at 1.8 V
+meas dc v_knee_v when i_ua=0.9 cross=1
 .endc
 .end

@@ -27,12 +27,12 @@ while step < 19
   alterparam pav_dbm = $&level
   alterparam cstore = 5p
   reset
-  tran 20p 1.5u 0 20p
-  meas tran vsettle avg v(VOUT) from=1.27u to=1.5u
+  tran 40p 1u 0 40p
+  meas tran vsettle avg v(VOUT) from=0.77u to=1u
   alterparam vpreset = $&vsettle
   alterparam cstore = 100p
   reset
-  tran 20p 1.3857u 0.92u 20p
+  tran 40p 1.3857u 0.92u 40p
   let vrfp = v(RFP)
   let irfp = i(VIP)
   let vrfn = v(RFN)

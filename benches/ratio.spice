@@ -38,14 +38,14 @@ while step < 21
   alterparam pav_dbm = $&level
   alterparam cstore = 3p
   reset
-  tran 20p 1.5u 0 20p
-  meas tran settle_sb avg v(VOUTS) from=1.27u to=1.5u
-  meas tran settle_fx avg v(VOUTF) from=1.27u to=1.5u
+  tran 40p 1u 0 40p
+  meas tran settle_sb avg v(VOUTS) from=0.77u to=1u
+  meas tran settle_fx avg v(VOUTF) from=0.77u to=1u
   alterparam preset_sb = $&settle_sb
   alterparam preset_fx = $&settle_fx
   alterparam cstore = 100p
   reset
-  tran 20p 1.3857u 0.92u 20p
+  tran 40p 1.3857u 0.92u 40p
   let pav = 0*time + level
   let rl = 0*time + rload
   let cs = 0*time + 100e-12

@@ -19,7 +19,7 @@ set wr_vecnames
 save v(VOUT) v(PG)
 
 * every node from zero but the bench reference, RF on at once
-tran 20p 5u 0 20p uic
+tran 40p 5u 0 40p uic
 let vout = v(VOUT)
 let pg = v(PG)
 wrdata startup vout pg

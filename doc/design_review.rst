@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, each working concrete cases at the worst corner.
 A second set of cases came from reading the plan later, without simulation.
-Each finding that held is kept below with its fix and the bench, figure or
+The changes made while sizing the rectifier and the limiter (CM carrying
+most of the node capacitance, a 2.4 MOhm bottom resistor with a speed-up
+capacitor in the limiter) were reviewed in the same way, with simulations of
+a reconstruction of the changed plan (rows F1 to F4). Each finding that held is kept below with its fix and the bench, figure or
 test of this project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
 
@@ -105,3 +108,42 @@ test of this project that covers it. Rows marked "not built yet" stay in
      - The limiter is sized for ss with low resistance and ff with high
        resistance as well.
      - ``signoff/crossings.toml`` (limiter at the two crossings)
+   * - F1
+     - cap_mim_m3_1 moves by +13% and -12% about nominal for a 12 x 12 um
+       CM, area and edge terms together. With CM at about 79% of the node
+       capacitance the node moves by about 10% either way. At -10 dBm into
+       50 kOhm, ff, 70 C, low resistance, cap high (a pairing the locked
+       corners do not run) VOUT settles at 0.935 V with the coil at 330 nH,
+       and no coil value from 315 to 340 nH holds 1 V at every pairing.
+     - serious
+     - Not fixed yet. The node capacitance must move to a low-spread source
+       (larger rectifier devices or MOS capacitance) so that CM carries 30
+       to 40%, or CM gets the plan's static trim.
+     - ``sense`` and ``function`` at the cap-corner crossings, not in CI
+       yet; listed in ``signoff/pending``
+   * - F2
+     - At the same pairing on 20 pF, VOUT settles at 0.936 V and never
+       reaches 0.95 V, so a rising threshold at the top of its 50 mV budget
+       never asserts PG. The start-up row runs untrimmed.
+     - serious
+     - Not fixed yet; the fix of F1 must also leave the untrimmed settled
+       VOUT above 0.95 V with margin at every cap pairing.
+     - ``startup`` at the cap-corner crossings, not in CI yet; listed in
+       ``signoff/pending``
+   * - F3
+     - The weak-inversion stack spreads the limiter knee by about 0.35 V.
+       At ff_hot it draws 12.7 uA at 1.4 V and 927 uA at 1.8 V, so at -4 dBm
+       into 100 kOhm VOUT stops at 1.51 V instead of 1.78 V and the load
+       loses 28% of its power. The top of the 1.0 to 1.8 V rail is not
+       reached at ff_hot, and no locked row measures it.
+     - moderate
+     - Not fixed yet. The limiter bench prints the rail at which the
+       limiter draws 5% of a 100 kOhm load (v_knee_v) at every corner.
+     - ``limiter`` (v_knee_v); listed in ``signoff/pending``
+   * - F4
+     - The loop bench's stand-in rectifier (4.2 V behind 5 kOhm) settles at
+       1.97 V at ss, 0 C, low resistance, where the macro settles at 1.90 V.
+     - minor
+     - None: the margin moves by under 15 deg between 5 and 20 kOhm of
+       source resistance and stays above 80 deg.
+     - ``loop`` (pm_deg)

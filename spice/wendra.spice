@@ -4,4 +4,6 @@
 XMATCH RFP RFN wendra_match
 XRECT RFP RFN VOUT VSS wendra_rect
 XLIM VOUT VSS wendra_limiter
+XDIV VOUT PGB TAP VSS wendra_pgdiv
+XCMP VOUT VREF TAP PG PGB VSS wendra_pgcomp
 .ends wendra

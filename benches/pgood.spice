@@ -1,0 +1,35 @@
+WENDRA power-good threshold, hysteresis and late reference
+
+.param trise=5u
+
+* RAMPS
+* 2.5 mV/us up through the rising threshold and down through the falling one. A run at a
+* quarter of this rate moved neither threshold by more than 2 mV at tt, ss_cold or ff_hot,
+* so comparator delay costs under 5 mV.
+VSRAMP SRAMP 0 pwl(0 0 5u 0.7 125u 1.0 135u 1.0 255u 0.7)
+RSRAMP SRAMP VRAMP 1k
+CSRAMP VRAMP 0 100p
+VREFRAMP REFRAMP 0 {vref}
+XDIVRAMP VRAMP PGBRAMP TAPRAMP 0 wendra_pgdiv
+XCMPRAMP VRAMP REFRAMP TAPRAMP PGRAMP PGBRAMP 0 wendra_pgcomp
+CLRAMP PGRAMP 0 20f
+
+* LATE REFERENCE
+* A second copy comes up at 0.9 V with VREF at 0 (switch resistance sample) and settles at
+* 0.85 V. VREF then rises in 5 us, the slowest rise the monitor allows, and PG must stay low.
+VSLATE SLATE 0 pwl(0 0 5u 0.9 15u 0.9 17u 0.85)
+RSLATE SLATE VLATE 1k
+CSLATE VLATE 0 100p
+VREFLATE REFLATE 0 pwl(0 0 30u 0 {30u+trise} {vref})
+XDIVLATE VLATE PGBLATE TAPLATE 0 wendra_pgdiv
+XCMPLATE VLATE REFLATE TAPLATE PGLATE PGBLATE 0 wendra_pgcomp
+CLLATE PGLATE 0 20f
+
+.control
+set num_threads=1
+tran 20n 260u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata pgood.dat v(VRAMP) v(REFRAMP) v(PGRAMP) v(TAPRAMP) v(XDIVRAMP.BOT) v(VLATE) v(REFLATE) v(PGLATE) v(TAPLATE) v(XDIVLATE.BOT)
+.endc
+.end

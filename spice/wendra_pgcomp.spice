@@ -1,0 +1,72 @@
+* power-good comparator, TAP against VREF, supplied from VOUT
+
+.subckt wendra_pgcomp VOUT VREF TAP PG PGB VSS
+
+* INPUT PAIR
+XM1 FIRST TAP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset vs TAP load
+XM2 MIRROR VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias from VREF, 0.17 uA tt
+
+* LOAD MIRROR
+XML1 FIRST MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset vs settling
+XML2 MIRROR MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCM MIRROR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; start-up bias, below
+
+* While VOUT ramps up, MIRROR has to settle to VOUT minus a gate drive, and on its own it
+* trails behind, so FIRST reads TAP high and PG can rise below 0.9 V at ss_cold. XCM holds
+* MIRROR down during the ramp, which turns the error into a late PG (under 0.4 us).
+
+* SECOND STAGE
+XM3 SECOND FIRST VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; half the load ratio
+XM4 SECOND VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XM2
+
+* BUFFER
+XB1N BELOW SECOND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P BELOW SECOND VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2N ABOVE BELOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2P ABOVE BELOW VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE WATCH
+XMW1 WATCH VREF TAP TAP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; own well, low leak off TAP
+XMW2 WATCH VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; beats XMW1 at 1.95 V
+XMW3 REFOK WATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reads VOUT/2 as high
+XMW4 REFOK WATCH VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW5 REFLOST REFOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW6 REFLOST REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* XMW1 takes its supply from TAP, so it draws nothing while VREF sits near TAP, and WATCH
+* rises to about VOUT/2 when VREF is absent. REFLOST gives the full swing that ARMED needs
+* to stay down against leakage at ff_hot.
+
+* ARMING
+XGNA ARMGATE BELOW GATESTACK VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGNB GATESTACK REFOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGPA ARMGATE BELOW VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGPB ARMGATE REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA ARMED ARMGATE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast arm
+XMS ARMED MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow arm, 1/48 of XML2
+XMR ARMED REFLOST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA ARMED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; slow arm 5 us ff_hot to 0.2 ms ss_cold
+
+* PG can rise only once ARMED is high. ARMED is set quickly once the comparator has reported
+* TAP below VREF with VREF present, and slowly by XMS whenever VREF is present. A VREF that
+* comes up after VOUT leaves TAP above VREF until VREF passes it, so only XMS acts and PG
+* stays low for any VOUT below the rising threshold. This holds while VREF rises from 0 to
+* 0.45 V within 5 us. At start-up VREF is already present and TAP below it while VOUT
+* climbs, so ARMED is high well before VOUT reaches 0.9 V and PG is not delayed. XMS alone
+* arms the monitor when VREF arrives with VOUT already above the rising threshold.
+
+* OUTPUT
+XNA PGB ABOVE STACK VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB STACK ARMED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNPA PGB ABOVE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNPB PGB ARMED VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN PG PGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds PG low at low VOUT
+XIP PG PGB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE ESTIMATES
+CWFIRST FIRST VSS 2f
+CWMIRROR MIRROR VSS 3f
+CWARMED ARMED VSS 2f
+CWPG PG VSS 5f
+CWPGB PGB VSS 5f
+.ends wendra_pgcomp

@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from wendra import rf
+from wendra.measure import MeasurementError
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack([columns[name] for name in names]):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def startup_record(folder, pg_rise_us, glitch_us=None, stays_high=True):
+    t = np.linspace(0, 5e-6, 5001)
+    vout = 1.2 * (1 - np.exp(-t / 1e-6))
+    pg = np.where(t >= pg_rise_us * 1e-6, vout, 0.0)
+    if not stays_high:
+        pg = np.where(t >= (pg_rise_us + 1) * 1e-6, 0.0, pg)
+    if glitch_us is not None:
+        pg = np.where(np.abs(t - glitch_us * 1e-6) < 0.05e-6, vout, pg)
+    write(folder / "startup", {"time": t, "vout": vout, "pg": pg})
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_startup_time_of_a_known_edge(tmp_path, capsys):
+    startup_record(tmp_path, 1.7)
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["t_pgood_us"] == pytest.approx(1.7, abs=0.002)
+    assert result["vout_at_pgood_v"] == pytest.approx(1.2 * (1 - np.exp(-1.7)), abs=0.002)
+
+
+def test_startup_ignores_an_early_glitch(tmp_path, capsys):
+    startup_record(tmp_path, 2.2, glitch_us=0.4)
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["t_pgood_us"] == pytest.approx(2.2, abs=0.002)
+    assert result["pg_rises"] == 2
+
+
+def test_startup_without_power_good_fails(tmp_path):
+    startup_record(tmp_path, 9.0)
+    with pytest.raises(MeasurementError):
+        rf.startup(str(tmp_path))
+
+
+def test_startup_that_drops_again_fails(tmp_path):
+    startup_record(tmp_path, 1.0, stays_high=False)
+    with pytest.raises(MeasurementError):
+        rf.startup(str(tmp_path))
+
+
+def test_clamp_reads_the_peak_and_the_settled_rail(tmp_path, capsys):
+    t = np.linspace(0, 4e-6, 40001)
+    for storage, peak in (("100p", 1.90), ("20p", 1.93)):
+        vout = 1.8 + (peak - 1.8) * np.exp(-((t - 1e-6) / 0.2e-6) ** 2)
+        zero = np.zeros_like(t)
+        write(tmp_path / f"clamp_{storage}", {
+            "time": t, "vrfp": zero, "vrfn": zero, "vout": vout,
+            "vgp1": vout + 0.3, "vgp2": vout, "vgate": 0.5 + zero,
+        })
+    rf.clamp(str(tmp_path))
+    result = figures(capsys)
+    assert result["vout_max_v"] == pytest.approx(1.90, abs=1e-3)
+    assert result["vout_max_20p_v"] == pytest.approx(1.93, abs=1e-3)
+    assert result["vout_end_v"] == pytest.approx(1.80, abs=1e-3)
+    assert result["mp_vgs_max_v"] == pytest.approx(0.3, abs=1e-6)
+    assert result["clamp_vgd_max_v"] == pytest.approx(1.43, abs=1e-3)
