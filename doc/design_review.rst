@@ -55,7 +55,8 @@ test of this project that covers it. Rows marked "not built yet" stay in
    * - R5
      - VREF rising after VOUT has settled at 0.85 V asserts PG.
      - serious
-     - PG is held low until the VREF-derived bias is valid.
+     - PG is held low until the VREF-derived bias is valid, and armed as in
+       S1.
      - ``pgood`` (late_vref_pg_low); see S1
    * - R6
      - Breaking the limiter loop with an ideal source drops the gate pole.
@@ -98,16 +99,23 @@ test of this project that covers it. Rows marked "not built yet" stay in
        works near 0.40 V, TAP (0.425 V) is above VREF, PG rises, the segment
        opens and TAP (0.478 V) stays above the final 0.45 V.
      - serious
-     - See the power-good monitor section of the datasheet notes in
-       ``doc/design_notes.md``.
-     - ``pgood`` (late_vref_pg_low)
+     - PG is armed only after the comparator has reported TAP below VREF
+       with VREF present, and a reference watch resets the arming while VREF
+       is absent. VREF must rise from 0 to 0.45 V within 5 us. A delay alone
+       failed at ff_hot, because the mirror lags a VREF step by about 1 us.
+       Start-up is not delayed, since VREF is present while VOUT climbs.
+     - ``pgood`` (late_vref_pg_low, own row late_vref, every corner); a VREF
+       stuck part-way stays open in ``signoff/pending``
    * - S2
      - The locked corners pair ss_cold with high resistance and ff_hot with
        low resistance, which flatters the limiter at both ends.
      - moderate
      - The limiter is sized for ss with low resistance and ff with high
-       resistance as well.
-     - ``signoff/crossings.toml`` (limiter at the two crossings)
+       resistance as well: 337 uA at 1.95 V and 1.86 V at 0 dBm into
+       100 kOhm at ss, 0 C, low resistance; 0.16 uA at 1.0 V at ff, 70 C,
+       high resistance.
+     - ``signoff/crossings.toml`` (rows clamp_current_rlow, vout_clamp_rlow,
+       limiter_loss_rhigh)
    * - F1
      - cap_mim_m3_1 moves by +13% and -12% about nominal for a 12 x 12 um
        CM, area and edge terms together. With CM at about 79% of the node

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wendra.measure import MeasurementError, emit, read_table
+from wendra.measure import MeasurementError, emit, read_table, run_post
 
 VOLTAGE_FILE = "loop_voltage.dat"
 CURRENT_FILE = "loop_current.dat"
@@ -72,21 +72,16 @@ def measure(directory):
     return phase_margin(frequency, gain)
 
 
+def report(directory):
+    margin, unity = measure(directory)
+    if not (np.isfinite(margin) and np.isfinite(unity)):
+        raise MeasurementError("the phase margin or its frequency is not finite")
+    emit("pm_deg", margin)
+    emit("ugf_hz", unity)
+
+
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        margin, unity = measure(directory)
-        if not (np.isfinite(margin) and np.isfinite(unity)):
-            raise MeasurementError("the phase margin or its frequency is not finite")
-        emit("pm_deg", margin)
-        emit("ugf_hz", unity)
-    except MeasurementError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("loop", report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Figures from simulator output: PCE, crossings, peaks and ranges."""
 
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -240,3 +242,19 @@ def emit(name, value, digits=4):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
+
+
+# POST COMMANDS
+
+def run_post(name, bench):
+    """Run one bench's post in the run folder that signoff names; exit status for sys.exit."""
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        bench(directory)
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wendra.measure import MeasurementError, emit, first_crossing, read_table, value_at
+from wendra.measure import MeasurementError, emit, first_crossing, read_table, run_post, value_at
 
 DATA_FILE = "pgood.dat"
 RAMP = ["v(vramp)", "v(reframp)", "v(pgramp)", "v(tapramp)", "v(xdivramp.bot)"]
@@ -120,19 +120,13 @@ def measure(directory):
             "ron_share_pct": 100 * share}
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(directory)
-    except MeasurementError as error:
-        print(f"pgood: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
+def report(directory):
+    for name, value in measure(directory).items():
         emit(name, value)
-    return 0
+
+
+def main():
+    return run_post("pgood", report)
 
 
 if __name__ == "__main__":

@@ -181,16 +181,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m wendra.rf {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]](folder)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post(argv[1], BENCHES[argv[1]])
 
 
 if __name__ == "__main__":
