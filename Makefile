@@ -1,5 +1,3 @@
-# WENDRA: benches, tests and sign-off
-
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
