@@ -17,7 +17,20 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit RUNCOMMIT on RUNDATE (`bash .ci/run` in a fresh clone, with an empty HOME), which took RUNTIME minutes of wall time on 8 cores (`make test`, both configurations). Every figure is from transistor-level schematics in ngspice, with junction areas and estimated wire loads; the rectifier core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance); mismatch runs use 8 fixed seeds at tt.
+
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+TABLEROWS
+
+Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the model rows (dynamic range and model agreement), the drawn core, the planted faults, the datasheet, the oxide overstress of the rectifier devices, and three findings of the design review (cap-corner pairing, limiter knee spread, a VREF stuck part-way).
+
+Further figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+EXTRAROWS
+
 
 ## Use
 
