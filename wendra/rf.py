@@ -12,13 +12,17 @@ from wendra.measure import MeasurementError, emit
 FREQUENCY = 433e6
 AVERAGED_CYCLES = 200
 COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
+STRESS_COLUMNS = ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"]
 
 
 # ONE OPERATING POINT
 
 def operating_point(path):
     """Available power, pin power, load power, PCE, match efficiency and VOUT of one point."""
-    table = measure.read_table(path, COLUMNS)
+    return point_of(measure.read_table(path, COLUMNS))
+
+
+def point_of(table):
     t = table["time"]
     start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
 
@@ -39,17 +43,18 @@ def operating_point(path):
     }
 
 
-def sweep(folder, pattern):
-    """Operating points of a sweep, in rising available power."""
+def sweep(folder, pattern, names=COLUMNS):
+    """Operating points of a sweep in rising available power, with the tables they came from."""
     paths = sorted(glob.glob(os.path.join(folder, pattern)))
     if not paths:
         raise MeasurementError(f"no {pattern} in {folder}")
-    points = [operating_point(path) for path in paths]
+    tables = [measure.read_table(path, names) for path in paths]
+    points = [point_of(table) for table in tables]
     points.sort(key=lambda point: point["pav_dbm"])
     powers = [point["pav_dbm"] for point in points]
     if len(set(powers)) != len(powers):
         raise MeasurementError(f"{pattern} repeats an available power")
-    return points
+    return points, tables
 
 
 def column(points, key):
@@ -67,7 +72,7 @@ def function(folder):
 
 
 def pce(folder):
-    points = sweep(folder, "pce_*")
+    points, tables = sweep(folder, "pce_*", COLUMNS + STRESS_COLUMNS)
     powers = column(points, "pav_dbm")
     efficiencies = 100 * column(points, "pce")
     where, best = measure.peak(powers, efficiencies)
@@ -76,17 +81,17 @@ def pce(folder):
     emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
     for point in points:
         emit(f"pce_{_tag(point['pav_dbm'])}_pct", 100 * point["pce"])
-    stress(sorted(glob.glob(os.path.join(folder, "pce_*"))))
+    emit_stress(tables)
 
 
 def sense(folder):
-    points = sweep(folder, "sense_*")
+    points, _ = sweep(folder, "sense_*")
     emit("pav_dbm", measure.level_crossing(column(points, "pav_dbm"), column(points, "vout"), 1.0))
 
 
 def ratio(folder):
-    peer = sweep(folder, "fx_*")
-    own = sweep(folder, "sb_*")
+    peer, _ = sweep(folder, "fx_*")
+    own, _ = sweep(folder, "sb_*")
     peer_powers = column(peer, "pav_dbm")
     peer_pce = column(peer, "pce")
     peer_peak, _ = measure.vertex(peer_powers, peer_pce)
@@ -100,19 +105,15 @@ def ratio(folder):
 
 
 def clamp(folder):
-    worst = {}
-    for storage in ("100p", "20p"):
-        path = os.path.join(folder, f"clamp_{storage}")
-        table = measure.read_table(path, ["time", "vout", "vrfp", "vrfn", "vgp1", "vgp2", "vgate"])
+    tables = []
+    for storage, suffix in (("100p", ""), ("20p", "_20p")):
+        table = measure.read_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS)
         t = table["time"]
-        suffix = "" if storage == "100p" else "_20p"
         emit(f"vout_max{suffix}_v", float(np.max(table["vout"])))
         start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
         emit(f"vout_end{suffix}_v", measure.average(t, table["vout"], start, stop))
-        for name, value in device_stress(table).items():
-            worst[name] = max(worst.get(name, 0.0), value)
-    for name in sorted(worst):
-        emit(f"{name}_v", worst[name])
+        tables.append(table)
+    emit_stress(tables)
 
 
 def startup(folder):
@@ -135,11 +136,10 @@ def _tag(pav_dbm):
 
 # DEVICE STRESS
 
-def stress(paths):
-    """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices over the given records."""
+def emit_stress(tables):
+    """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices and the clamp over the given records."""
     worst = {}
-    for path in paths:
-        table = measure.read_table(path, ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"])
+    for table in tables:
         for name, value in device_stress(table).items():
             worst[name] = max(worst.get(name, 0.0), value)
     for name in sorted(worst):
@@ -159,11 +159,10 @@ def device_stress(table):
             for kind, value in (("vgs", gate - node_s), ("vgd", gate - node_d), ("vds", node_d - node_s)):
                 key = f"{device}_{kind}_max"
                 figures[key] = max(figures.get(key, 0.0), float(np.max(np.abs(value))))
-    if "vgate" in table:
-        gate = table["vgate"]
-        figures["clamp_vgs_max"] = float(np.max(np.abs(gate)))
-        figures["clamp_vgd_max"] = float(np.max(np.abs(gate - vout)))
-        figures["clamp_vds_max"] = float(np.max(np.abs(vout)))
+    gate = table["vgate"]
+    figures["clamp_vgs_max"] = float(np.max(np.abs(gate)))
+    figures["clamp_vgd_max"] = float(np.max(np.abs(gate - vout)))
+    figures["clamp_vds_max"] = float(np.max(np.abs(vout)))
     return figures
 
 
