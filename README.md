@@ -17,7 +17,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit b8165f7 on 2026-12-23 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 815 s of wall time (13.6 minutes) on 8 cores (`make test`, both configurations). Every figure is from transistor-level schematics in ngspice, with junction areas and estimated wire loads. The rectifier core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance). Mismatch runs use 8 fixed seeds at tt.
+The figures below come from the CI run of commit adb2838 on 2026-12-23 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 809 s of wall time (13.5 minutes) on 8 cores (`make test`, both configurations). Every figure is from transistor-level schematics in ngspice, with junction areas and estimated wire loads. The rectifier core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance). Mismatch runs use 8 fixed seeds at tt.
 
 The rows are copied from the run's build/signoff/wendra/spec/table.md and build/signoff/crossings/spec/table.md. The last three come from signoff/crossings.toml.
 
