@@ -1,19 +1,31 @@
-PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: bench test pytest signoff lock clean
+# The benches' post scripts run as python3, so the venv goes first on the path.
+export PDK_ROOT
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: bench test pytest signoff lock clean layout
 
 # the main bench at typical, with its figures
-bench:
+bench: $(VENV)/ready
 	signoff sim signoff/wendra.toml function --corner tt
 
 # unit tests, then every sign-off configuration, whole
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# PYTHON PACKAGES
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy scikit-rf pytest
+	touch $@
+
+signoff: $(VENV)/ready layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -33,6 +45,13 @@ signoff:
 
 lock:
 	signoff lock
+
+# the drawn rectifier core, in batch Magic with the kit's device generators
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/wendra_rect.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/wendra_rect.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/wendra_rect.gds || { cat build/layout/magic.log; echo "layout: Magic wrote no build/layout/wendra_rect.gds" >&2; exit 1; }
 
 clean:
 	rm -rf build

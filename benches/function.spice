@@ -22,6 +22,9 @@ set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
 * settle for 1 us on 5 pF, then 600 cycles on 100 pF
+* The reset before the long run starts the gate bias nodes afresh, and on 100 pF VOUT then
+* creeps by a few millivolts across the averaged window. The post prints that creep as
+* vout_drift_mv, and a positive creep means that vout_v reads low.
 tran 40p 1u 0 40p
 meas tran vsettle avg v(VOUT) from=0.77u to=1u
 alterparam vpreset = $&vsettle

@@ -2,7 +2,7 @@ WENDRA sense: available power for 1 V across 50 kOhm, whole macro
 .include benches/board.spice
 .include spice/wendra.spice
 
-.param pav_dbm=-16 rload=50k cstore=5p vpreset=0.6
+.param pav_dbm=-15 rload=50k cstore=5p vpreset=0.6
 .csparam rload={rload}
 
 XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
@@ -20,10 +20,28 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
-* -16 to -7 dBm a dB apart, settled as in the pce bench
+* The crossing is bracketed a dB at a time from -15 dBm, and the bracket is then halved four
+* times. The post interpolates inside the last bracket, 1/16 dB wide, where VOUT is straight
+* to well under a millivolt.
+let found = 0
+let coarse = 0
+let refine = 0
+let lower = -99
+let upper = 99
 let step = 0
-while step < 10
-  let level = -16 + step
+while step < 24
+  if found = 0
+    let level = -15 + coarse
+    let coarse = coarse + 1
+  else
+    if upper - lower < 0.1
+      break
+    end
+    let level = (lower + upper)/2
+    let refine = refine + 1
+  end
+
+* settle on 5 pF from the last level, then 600 cycles on 100 pF
   alterparam pav_dbm = $&level
   alterparam cstore = 5p
   reset
@@ -33,6 +51,7 @@ while step < 10
   alterparam cstore = 100p
   reset
   tran 40p 1.3857u 0.92u 40p
+  meas tran vmean avg v(VOUT) from=0.9238u to=1.3857u
   let vrfp = v(RFP)
   let irfp = i(VIP)
   let vrfn = v(RFN)
@@ -42,7 +61,22 @@ while step < 10
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
   wrdata sense_$&step vrfp irfp vrfn irfn vout pav rl cs
+
+  if found = 0
+    if vmean >= 1.0
+      let found = 1
+      let upper = level
+      let lower = level - 1
+    end
+  else
+    if vmean < 1.0
+      let lower = level
+    else
+      let upper = level
+    end
+  end
   let step = step + 1
 end
+echo "refined_points = $&refine"
 .endc
 .end

@@ -11,6 +11,7 @@ from wendra.measure import MeasurementError, emit
 
 FREQUENCY = 433e6
 AVERAGED_CYCLES = 200
+DRIFT_CYCLES = 20
 COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
 STRESS_COLUMNS = ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"]
 
@@ -33,6 +34,8 @@ def point_of(table):
     p_pins = measure.pin_power(t, table["vrfp"], table["irfp"], table["vrfn"], table["irfn"], start, stop)
     p_load = measure.load_power(t, table["vout"], rload, cstore, start, stop)
     vout = measure.average(t, table["vout"], start, stop)
+    edge = DRIFT_CYCLES / FREQUENCY
+    drift = measure.average(t, table["vout"], stop - edge, stop) - measure.average(t, table["vout"], start, start + edge)
     return {
         "pav_dbm": pav_dbm,
         "p_pins": p_pins,
@@ -40,6 +43,7 @@ def point_of(table):
         "pce": measure.efficiency(p_load, p_pins),
         "match": p_pins / p_available,
         "vout": vout,
+        "drift": drift,
     }
 
 
@@ -69,6 +73,7 @@ def function(folder):
     emit("pce_pct", 100 * point["pce"])
     emit("match_eff_pct", 100 * point["match"])
     emit("p_pins_uw", 1e6 * point["p_pins"])
+    emit("vout_drift_mv", 1e3 * point["drift"])
 
 
 def pce(folder):
@@ -81,12 +86,22 @@ def pce(folder):
     emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
     for point in points:
         emit(f"pce_{_tag(point['pav_dbm'])}_pct", 100 * point["pce"])
+    emit_drift(points)
     emit_stress(tables)
 
 
 def sense(folder):
     points, _ = sweep(folder, "sense_*")
-    emit("pav_dbm", measure.level_crossing(column(points, "pav_dbm"), column(points, "vout"), 1.0))
+    powers = column(points, "pav_dbm")
+    emit("pav_dbm", measure.level_crossing(powers, column(points, "vout"), 1.0))
+    above = int(np.nonzero(column(points, "vout") >= 1.0)[0][0])
+    emit("bracket_db", powers[above] - powers[above - 1])
+    emit_drift(points)
+
+
+def emit_drift(points):
+    """Largest change of VOUT across the averaged window of any point, first 20 cycles to last 20."""
+    emit("settle_drift_mv", 1e3 * max(abs(point["drift"]) for point in points))
 
 
 def ratio(folder):

@@ -1,0 +1,48 @@
+WENDRA rect: rectifier core alone from -20 to -8 dBm into 50 kOhm on 100 pF
+.include benches/board.spice
+
+.param pav_dbm=-20 rload=50k cstore=5p vpreset=0.2
+.csparam rload={rload}
+
+XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
+VIP CP RFP 0
+VIN CN RFN 0
+XPAD RFP RFN 0 wendra_pads
+* the match's shunt, lossless, tuned for the highest VOUT at -12 dBm at tt
+CMATCH RFP RFN 0.283p
+XDUT RFP RFN VOUT 0 wendra_rect
+XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
+.ic v(VOUT)={vpreset}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
+
+* every 2 dB: settle on 5 pF from the last point's level, then 600 cycles on 100 pF
+let step = 0
+while step < 7
+  let level = -20 + 2*step
+  alterparam pav_dbm = $&level
+  alterparam cstore = 5p
+  reset
+  tran 40p 1u 0 40p
+  meas tran vsettle avg v(VOUT) from=0.77u to=1u
+  alterparam vpreset = $&vsettle
+  alterparam cstore = 100p
+  reset
+  tran 40p 1.3857u 0.92u 40p
+  let vrfp = v(RFP)
+  let irfp = i(VIP)
+  let vrfn = v(RFN)
+  let irfn = i(VIN)
+  let vout = v(VOUT)
+  let pav = 0*time + level
+  let rl = 0*time + rload
+  let cs = 0*time + 100e-12
+  wrdata rect_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+WENDRA step: whole macro on the clamp at 0 dBm on 20 pF, load stepped from 100 kOhm to 50 kOhm and back
+.include benches/board.spice
+.include spice/wendra.spice
+
+.param pav_dbm=0 rload=100k cstore=20p rstep=100k
+.param tadd=2.5u tremove=4u tedge=5n
+
+XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
+VIP CP RFP 0
+VIN CN RFN 0
+XPAD RFP RFN 0 wendra_pads
+XDUT RFP RFN VOUT VREF PG 0 wendra
+VREF VREF 0 {vref}
+XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
+
+* LOAD STEP
+* A second 100 kOhm is ramped in and out as a behavioural conductance, so the edges
+* take 5 ns instead of the single time step of a switch element.
+VSTEP LOAD 0 pwl(0 0 {tadd} 0 {tadd+tedge} 1 {tremove} 1 {tremove+tedge} 0)
+BSTEP VOUT 0 i=v(VOUT)*v(LOAD)/{rstep}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VOUT) v(LOAD)
+
+* from zero with RF on at once, 2.5 us to settle on the clamp and 1.5 us after each edge
+tran 40p 5.5u 0 40p uic
+let vout = v(VOUT)
+let load = v(LOAD)
+wrdata step.dat vout load
+.endc
+.end

@@ -1,0 +1,36 @@
+"""Figures of the rectifier-core bench, from the points that its deck writes."""
+
+import sys
+
+from wendra import measure, rf
+from wendra.measure import emit
+
+
+def rect(folder):
+    points, _ = rf.sweep(folder, "rect_*")
+    powers = rf.column(points, "pav_dbm")
+    efficiencies = 100 * rf.column(points, "pce")
+
+    # the parabola through the best point and its neighbours; a peak at either end fails
+    where, best = measure.vertex(powers, efficiencies)
+    emit("peak_pce_pct", best)
+    emit("peak_pav_dbm", where)
+    emit("vout_at_peak_v", measure.interpolate(powers, rf.column(points, "vout"), where))
+    emit("match_at_peak_pct", 100 * measure.interpolate(powers, rf.column(points, "match"), where))
+    for point in points:
+        emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
+
+
+def tag(pav_dbm):
+    return f"m{-pav_dbm:g}dbm" if pav_dbm < 0 else f"{pav_dbm:g}dbm"
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m wendra.rect", file=sys.stderr)
+        return 2
+    return measure.run_post("rect", rect)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
