@@ -25,11 +25,31 @@ XDIVLATE VLATE PGBLATE TAPLATE 0 wendra_pgdiv
 XCMPLATE VLATE REFLATE TAPLATE PGLATE PGBLATE 0 wendra_pgcomp
 CLLATE PGLATE 0 20f
 
+* SLOW RAMPS
+* Two more copies ride VOUT from zero to the clamp level and back, one with VREF present
+* and one with VREF held at 0. The reference watch sees its widest range of TAP here.
+VSSLOW SSLOW 0 pwl(0 0 120u 1.95 130u 1.95 250u 0.6)
+RSSLOW SSLOW VSLOW 1k
+CSSLOW VSLOW 0 100p
+VREFSLOW REFSLOW 0 {vref}
+XDIVSLOW VSLOW PGBSLOW TAPSLOW 0 wendra_pgdiv
+XCMPSLOW VSLOW REFSLOW TAPSLOW PGSLOW PGBSLOW 0 wendra_pgcomp
+CLSLOW PGSLOW 0 20f
+
+VSNOREF SNOREF 0 pwl(0 0 120u 1.95 130u 1.95 250u 0.6)
+RSNOREF SNOREF VNOREF 1k
+CSNOREF VNOREF 0 100p
+VREFNOREF REFNOREF 0 0
+XDIVNOREF VNOREF PGBNOREF TAPNOREF 0 wendra_pgdiv
+XCMPNOREF VNOREF REFNOREF TAPNOREF PGNOREF PGBNOREF 0 wendra_pgcomp
+CLNOREF PGNOREF 0 20f
+
 .control
 set num_threads=1
 tran 20n 260u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata pgood.dat v(VRAMP) v(REFRAMP) v(PGRAMP) v(TAPRAMP) v(XDIVRAMP.BOT) v(VLATE) v(REFLATE) v(PGLATE) v(TAPLATE) v(XDIVLATE.BOT)
+wrdata slow.dat v(VSLOW) v(REFSLOW) v(PGSLOW) v(VNOREF) v(REFNOREF) v(PGNOREF)
 .endc
 .end

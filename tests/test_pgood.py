@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -6,9 +7,10 @@ import numpy as np
 import pytest
 
 from wendra.measure import MeasurementError
-from wendra.pgood import DATA_FILE, LATE, RAMP, measure
+from wendra.pgood import DATA_FILE, LATE, RAMP, SLOW_FILE, measure, slow_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 # MADE-UP RUN
 
@@ -64,6 +66,8 @@ def write_run(directory, rise=0.9012, fall=0.7987, share=0.02, pg_rises=True, bl
     pglate = vlate * (step_up(t, 32e-6) - step_up(t, 32.4e-6)) if blip else np.zeros_like(t)
     taplate, bottomlate = divider(vlate, np.zeros_like(t, dtype=bool), share)
 
+    shutil.copy(os.path.join(CASES, "pgood_slow_held.dat"), directory / SLOW_FILE)
+
     columns = [t, vout, np.full_like(t, REFERENCE), pg, tap, bottom, vlate, reflate, pglate, taplate, bottomlate]
     path = directory / DATA_FILE
     with open(path, "w") as handle:
@@ -114,9 +118,12 @@ def test_post_prints_every_figure(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result)
-    assert set(figures) == {"rise_v", "hyst_v", "fall_v", "late_vref_pg_low", "ron_share_pct"}
+    assert set(figures) == {"rise_v", "hyst_v", "fall_v", "late_vref_pg_low", "ron_share_pct",
+                            "pg_top_held", "pg_noref_low"}
     assert figures["rise_v"] == pytest.approx(0.9012, abs=5e-4)
     assert figures["late_vref_pg_low"] == 1
+    assert figures["pg_top_held"] == 1
+    assert figures["pg_noref_low"] == 1
 
 
 # LATE REFERENCE
@@ -129,6 +136,69 @@ def test_late_reference_blip_reads_zero(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed(result)["late_vref_pg_low"] == 0
+
+
+# SLOW RAMPS
+# The case files hold both slow runs on a 1 us grid: the one with VREF present, PG rising at
+# 0.9 V and falling at 0.8 V, and the one with VREF at 0.
+
+def slow_case(name, fall=0.8):
+    return slow_figures(os.path.join(CASES, name), REFERENCE, fall)
+
+
+def test_slow_runs_held_and_low():
+    assert slow_case("pgood_slow_held.dat") == {"pg_top_held": 1, "pg_noref_low": 1}
+
+
+def test_pulse_without_reference_reads_zero():
+    assert slow_case("pgood_slow_noref_blip.dat") == {"pg_top_held": 1, "pg_noref_low": 0}
+
+
+def test_drop_near_the_top_reads_zero():
+    assert slow_case("pgood_slow_dropped.dat") == {"pg_top_held": 0, "pg_noref_low": 1}
+
+
+def test_fall_away_from_the_threshold_reads_zero():
+    assert slow_case("pgood_slow_held.dat", fall=0.85)["pg_top_held"] == 0
+
+
+def test_post_reads_the_slow_runs(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(os.path.join(CASES, "pgood_slow_noref_blip.dat"), tmp_path / SLOW_FILE)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert figures["pg_top_held"] == 1
+    assert figures["pg_noref_low"] == 0
+
+
+def test_garbled_slow_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        slow_case("pgood_slow_garbled.dat")
+    write_run(tmp_path)
+    shutil.copy(os.path.join(CASES, "pgood_slow_garbled.dat"), tmp_path / SLOW_FILE)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_slow_record_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(tmp_path / SLOW_FILE)
+    with pytest.raises(MeasurementError):
+        measure(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_slow_ramp_short_of_the_top_fails(tmp_path):
+    path = tmp_path / SLOW_FILE
+    lines = open(os.path.join(CASES, "pgood_slow_held.dat")).read().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 100e-6]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
+    with pytest.raises(MeasurementError):
+        slow_figures(str(path), REFERENCE, 0.8)
 
 
 # FAILURES

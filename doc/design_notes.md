@@ -13,6 +13,8 @@ Failures met while designing, each with its cause and fix.
 - **The stack drew 1 to 2 uA at 1.2 V at tt** whenever it also clamped 300 uA at 1.95 V at ss_cold with a bottom resistor of 100 to 160 kOhm. The stack current at the knee is the clamp's gate voltage over R, about 5 uA, and between the two points VOUT must rise by the whole gate voltage. We raised the bottom resistor to 2.4 MOhm and put the diodes in weak inversion (20/8) for the sharpest turn-on. The loop stays above 90 deg of phase margin because a speed-up capacitor now carries the gate at high frequency.
 - **A start from zero at 0 dBm overshot to 2.05 V on 100 pF and 2.16 V on 20 pF at ss_cold** in the limiter's first 2.4 MOhm version, because the gate behind 2.4 MOhm and the clamp's gate capacitance was slow. A 0.2 pF MIM from VOUT to the gate removed it. A reconstruction of the changed plan without the capacitor peaked at 1.93 V, so the margin it buys is smaller than this first run showed.
 - **The limiter draws 12.7 uA at 1.4 V at ff_hot** (18 uA at ff, 70 C, high resistance) against a working target of 1.4 uA. Two diodes and the clamp each move 0.1 to 0.15 V from ss_cold to ff_hot, and 1.4 uA to 300 uA spans more again, so the knee spreads by 0.35 V. No sizing of this structure met both ends. The loss at the VOUT of peak PCE is small (0.16 uA at 1.0 V at ff_hot), but the top of the 1.0 to 1.8 V rail is not reached at ff_hot. This stays open (design review row F3).
+- **The knee still spread by 0.35 V from ss_cold to ff_hot** (1.543 V and 1.195 V, limiter bench) because the two weak-inversion diodes drift by 2.2 mV/K together. A sizing sweep of about 500 stacks (one or two diodes, lvt or standard threshold, W from 0.42 to 20 um, L up to 160 um, 0.6 to 4.8 MOhm) showed the clamp gate at the knee moving 113 mV between those corners in every variant, and no pair below 0.30 V of spread. The stack is now one nfet_01v8 diode of 2/120 (six 2/20 segments in series, the longest L that the kit models) on the same 2.4 MOhm. It runs in strong inversion at the knee and drifts by 0.7 mV/K. The knee reads 1.370, 1.450 and 1.261 V at tt, ss_cold and ff_hot (spread 0.189 V), the current at 1.95 V is at least 556 uA (ss, 0 C, low resistance), the 0 dBm peak on 100 pF at most 1.808 V, the phase margin at least 89.5 deg, and the idle current 0.837 uA at tt (`signoff sim` runs of the limiter, clamp, loop and idle benches in a clean copy, 2026-12-24). A diode biased right at its zero-temperature-coefficient current would drop about 1.5 V, so this one sits above that point. The knee at ff_hot is still 1.26 V, so the top of the rail at ff_hot stays open (F3).
+- **The old stack clamped only 236 uA at 1.95 V at fs, 0 C, low resistance**, where the nfet threshold sits 27 mV above tt. The single diode gives 470 uA there, and 1.775 V peak at 0 dBm into 100 kOhm. The corner is now a row of signoff/crossings.toml.
 - **The loop bench could not find the limiter's two halves**, because signoff supplies only listed cells that a deck instantiates. The deck includes the limiter's file itself.
 
 ## Power-good monitor
