@@ -20,19 +20,48 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
-* one point a dB: settle on 5 pF from the last point's level, then 600 cycles on 100 pF
+* Every other dB from -18 to 0 dBm, then the two levels beside the best of them, each settled
+* on 5 pF from a nearby level and then run for 600 cycles on 100 pF.
+let best = -99
+let bestpce = 0
+set vbest = 0.3
 let step = 0
-while step < 19
-  let level = -18 + step
+while step < 12
+  if step < 10
+    let level = -18 + 2*step
+  else
+    let level = best - 21 + 2*step
+    alterparam vpreset = $vbest
+  end
+  if level < -18
+    let step = step + 1
+    continue
+  end
+  if level gt 0
+    let step = step + 1
+    continue
+  end
   alterparam pav_dbm = $&level
   alterparam cstore = 5p
   reset
   tran 40p 1u 0 40p
   meas tran vsettle avg v(VOUT) from=0.77u to=1u
-  alterparam vpreset = $&vsettle
+  set settled = $&vsettle
+  alterparam vpreset = $settled
   alterparam cstore = 100p
   reset
   tran 40p 1.3857u 0.92u 40p
+  let pinst = v(RFP)*i(VIP) + v(RFN)*i(VIN)
+  meas tran pin avg pinst from=0.9238u to=1.3857u
+  meas tran vmean avg v(VOUT) from=0.9238u to=1.3857u
+  let estimate = vmean*vmean/rload/pin
+  if step < 10
+    if estimate gt bestpce
+      let bestpce = estimate
+      let best = level
+      set vbest = $settled
+    end
+  end
   let vrfp = v(RFP)
   let irfp = i(VIP)
   let vrfn = v(RFN)

@@ -44,6 +44,11 @@ XDIVNOREF VNOREF PGBNOREF TAPNOREF 0 wendra_pgdiv
 XCMPNOREF VNOREF REFNOREF TAPNOREF PGNOREF PGBNOREF 0 wendra_pgcomp
 CLNOREF PGNOREF 0 20f
 
+* Two mismatch samples at tt found an operating point with VSLOW at -1.15 V, a false solution
+* of the res_xhigh_po divider that a nodeset did not prevent. Both rails are held at zero
+* for the operating point.
+.ic v(VSLOW)=0 v(VNOREF)=0
+
 .control
 set num_threads=1
 tran 20n 260u 0 100n

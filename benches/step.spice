@@ -19,14 +19,19 @@ XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 VSTEP LOAD 0 pwl(0 0 {tadd} 0 {tadd+tedge} 1 {tremove} 1 {tremove+tedge} 0)
 BSTEP VOUT 0 i=v(VOUT)*v(LOAD)/{rstep}
 
+* The limiter's long diode couples a fast rise of VOUT onto its inner nodes, which then take
+* several microseconds to discharge, so VOUT starts from near the clamp level with every node
+* at its operating point instead of from zero.
+.ic v(VOUT)=1.75
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(LOAD)
 
-* from zero with RF on at once, 2.5 us to settle on the clamp and 1.5 us after each edge
-tran 40p 5.5u 0 40p uic
+* 2.5 us to settle on the clamp and 1.5 us after each edge
+tran 40p 5.5u 0 40p
 let vout = v(VOUT)
 let load = v(LOAD)
 wrdata step.dat vout load

@@ -7,8 +7,11 @@ A second set of cases came from reading the plan later, without simulation.
 The changes made while sizing the rectifier and the limiter (CM carrying
 most of the node capacitance, a 2.4 MOhm bottom resistor with a speed-up
 capacitor in the limiter) were reviewed in the same way, with simulations of
-a reconstruction of the changed plan (rows F1 to F4). Each finding that held is kept below with its fix and the bench, figure or
-test of this project that covers it. Rows marked "not built yet" stay in
+a reconstruction of the changed plan (rows F1 to F4). The first landing
+was then read as a review (rows W1 to W6), and the plan's static trim of the
+match was reviewed by hand before design work (rows T1 to T5). Each finding
+that held is kept below with its fix and the bench, figure or test of this
+project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
 
 .. list-table::
@@ -145,8 +148,10 @@ test of this project that covers it. Rows marked "not built yet" stay in
        loses 28% of its power. The top of the 1.0 to 1.8 V rail is not
        reached at ff_hot, and no locked row measures it.
      - moderate
-     - Not fixed yet. The limiter bench prints the rail at which the
-       limiter draws 5% of a 100 kOhm load (v_knee_v) at every corner.
+     - Eased, not closed. One nfet_01v8 diode of 2/120 in strong inversion
+       replaces the pair (see W5), and the knee spread falls from 0.35 to
+       0.19 V. The knee at ff_hot is 1.26 V, so the top of the rail there
+       is still not reached.
      - ``limiter`` (v_knee_v); listed in ``signoff/pending``
    * - F4
      - The loop bench's stand-in rectifier (4.2 V behind 5 kOhm) settles at
@@ -155,3 +160,94 @@ test of this project that covers it. Rows marked "not built yet" stay in
      - None: the margin moves by under 15 deg between 5 and 20 kOhm of
        source resistance and stays above 80 deg.
      - ``loop`` (pm_deg)
+   * - W1
+     - No margin at either locked extreme: sense read -10.03 dBm at ss_cold
+       and -10.14 dBm at ff_hot, and function 1.002 V at ss_cold, because CM
+       carries about 79% of the node. The drawn core adds to the same node.
+     - serious
+     - Not fixed. CM was retuned on the extracted core (11.75 um), which
+       keeps the locked corners about 2% above 1 V but misses ff, 70 C, cap
+       high (0.942 V). Three attempts at the static trim failed on switch
+       loss and on open switches conducting under the RF swing (design
+       notes, Rectifier and match).
+     - ``function`` and ``sense`` at every locked corner; own rows
+       function_cap_pairings, sensitivity_cap_pairings and
+       startup_cap_pairings in ``signoff/crossings.toml``; listed in
+       ``signoff/pending``
+   * - W2
+     - The sense figure interpolated VOUT across 1 dB steps against a
+       margin of 0.03 dB.
+     - moderate
+     - The bench brackets the crossing a dB at a time, halves the bracket
+       four times and interpolates inside the last 1/16 dB.
+     - ``sense`` (pav_dbm, bracket_db)
+   * - W3
+     - PCE at the 1 V point (53.6% at tt) is far below the peak (67% at
+       -16 dBm, VOUT 0.61 V).
+     - moderate
+     - Measured: from -13 to -10 dBm RFB takes 8.9 to 7.5% of the pin power,
+       the limiter and monitor about 2%, and MN and MP 26 to 37%, so reverse
+       conduction sets the fall. One attempt with MN at 8/0.15 left PCE
+       within a point, and the sizes stay.
+     - ``pce`` (the curve) and ``sense``
+   * - W4
+     - The settle run left VOUT rising by about 5 mV across the averaged
+       window at ss_cold.
+     - minor
+     - The creep comes from the reset between settle and measurement. The
+       benches print it (vout_drift_mv, settle_drift_mv), and a rising creep
+       only lowers the figure.
+     - ``function``, ``pce`` and ``sense``
+   * - W5
+     - The limiter knee spread (F3) rested on one structure tried.
+     - moderate
+     - One recorded attempt: a single nfet_01v8 diode of 2/120 in strong
+       inversion against the weak-inversion pair. Spread 0.19 V against
+       0.35 V, with every limiter row still met, so it was kept.
+     - ``limiter`` (v_knee_v) and ``clamp`` at every corner and at the
+       crossings of ``signoff/crossings.toml``
+   * - W6
+     - The loop bench's rectifier is a voltage source behind 5 kOhm, and
+       nothing checked the real macro's loop.
+     - moderate
+     - A load step on the whole macro while it clamps at 0 dBm on 20 pF,
+       100 to 50 to 100 kOhm, prints overshoot and settling time at every
+       corner.
+     - ``step`` (down_under_mv, down_settle_ns, up_over_mv,
+       up_settle_ns)
+   * - T1
+     - Switches driven from VOUT fall open at low input, so the node sits
+       far under its tuned value and a low state holds itself from -18 to
+       -16 dBm at ff_hot.
+     - serious
+     - Attempt 2 and 3 used native units for the top bit, so the bank
+       powers up at mid code. The trim is not built (W1).
+     - Not covered; the trim is listed in ``signoff/pending``
+   * - T2
+     - A search at -14 dBm lies in a bistable band at ss with cap low and
+       cannot rank the codes.
+     - serious
+     - The trim is not built (W1). A search near -12 dBm from a 1 V preset
+       with a floor on the spread of VOUT stays the plan.
+     - Not covered; listed in ``signoff/pending``
+   * - T3
+     - The model had no trim bank and would miss by about 13 points at
+       ff_hot.
+     - serious
+     - The model is not built yet. It must hold the bank at the bench's
+       code once the trim exists.
+     - ``model`` bench, not built yet; listed in ``signoff/pending``
+   * - T4
+     - PCE would carry the bank's loss, 9 to 11% at the tt peak.
+     - serious
+     - The trim is not built. Attempt 1 to 3 measured the bank's share of
+       the pin power through zero-volt sources in a scratch bench (7 to 15%
+       at -10 dBm), the figure that a bench must subtract.
+     - Not covered; listed in ``signoff/pending``
+   * - T5
+     - An open switch biased at VOUT with its gate at VSS sees 2.70 V gate to
+       drain at the ss_cold clamp.
+     - serious
+     - The attempts used thick-oxide native switches or biased open nodes
+       near VOUT/2. The trim is not built.
+     - Not covered; listed in ``signoff/pending``

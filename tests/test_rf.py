@@ -57,19 +57,47 @@ def test_startup_that_drops_again_fails(tmp_path):
         rf.startup(str(tmp_path))
 
 
-def test_clamp_reads_the_peak_and_the_settled_rail(tmp_path, capsys):
+def clamp_records(folder, settled_level):
     t = np.linspace(0, 4e-6, 40001)
+    zero = np.zeros_like(t)
     for storage, peak in (("100p", 1.90), ("20p", 1.93)):
         vout = 1.8 + (peak - 1.8) * np.exp(-((t - 1e-6) / 0.2e-6) ** 2)
-        zero = np.zeros_like(t)
-        write(tmp_path / f"clamp_{storage}", {
+        write(folder / f"clamp_{storage}", {
             "time": t, "vrfp": zero, "vrfn": zero, "vout": vout,
             "vgp1": vout + 0.3, "vgp2": vout, "vgate": 0.5 + zero,
         })
+    t = np.linspace(0, 2e-6, 20001)
+    zero = np.zeros_like(t)
+    level = settled_level + zero
+    write(folder / "clamp_settled", {
+        "time": t, "vrfp": zero, "vrfn": zero, "vout": level,
+        "vgp1": level + 2.0, "vgp2": level, "vgate": 0.5 + zero,
+    })
+
+
+def test_clamp_reads_the_peak_and_the_settled_rail(tmp_path, capsys):
+    clamp_records(tmp_path, 1.85)
     rf.clamp(str(tmp_path))
     result = figures(capsys)
     assert result["vout_max_v"] == pytest.approx(1.90, abs=1e-3)
     assert result["vout_max_20p_v"] == pytest.approx(1.93, abs=1e-3)
     assert result["vout_end_v"] == pytest.approx(1.80, abs=1e-3)
+    assert result["vout_settled_v"] == pytest.approx(1.85, abs=1e-3)
+    # the settled run starts from a DC point, so its stress is left out
     assert result["mp_vgs_max_v"] == pytest.approx(0.3, abs=1e-6)
     assert result["clamp_vgd_max_v"] == pytest.approx(1.43, abs=1e-3)
+
+
+def test_clamp_takes_a_settled_rail_above_the_peaks(tmp_path, capsys):
+    clamp_records(tmp_path, 1.94)
+    rf.clamp(str(tmp_path))
+    result = figures(capsys)
+    assert result["vout_max_v"] == pytest.approx(1.94, abs=1e-3)
+    assert result["vout_max_20p_v"] == pytest.approx(1.94, abs=1e-3)
+
+
+def test_clamp_fails_without_the_settled_run(tmp_path):
+    clamp_records(tmp_path, 1.85)
+    (tmp_path / "clamp_settled").unlink()
+    with pytest.raises(MeasurementError):
+        rf.clamp(str(tmp_path))

@@ -121,13 +121,20 @@ def ratio(folder):
 
 def clamp(folder):
     tables = []
+    peaks = []
     for storage, suffix in (("100p", ""), ("20p", "_20p")):
         table = measure.read_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS)
         t = table["time"]
-        emit(f"vout_max{suffix}_v", float(np.max(table["vout"])))
+        peaks.append(float(np.max(table["vout"])))
         start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
         emit(f"vout_end{suffix}_v", measure.average(t, table["vout"], start, stop))
         tables.append(table)
+    settled = measure.read_table(os.path.join(folder, "clamp_settled"), ["time"] + STRESS_COLUMNS)
+    start, stop = measure.last_cycles(settled["time"], AVERAGED_CYCLES, FREQUENCY)
+    level = measure.average(settled["time"], settled["vout"], start, stop)
+    emit("vout_settled_v", level)
+    emit("vout_max_v", max(peaks[0], level))
+    emit("vout_max_20p_v", max(peaks[1], level))
     emit_stress(tables)
 
 

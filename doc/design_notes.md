@@ -5,8 +5,17 @@ Failures met while designing, each with its cause and fix.
 ## Rectifier and match
 
 - **First rectifier gave 0.06 V at -10 dBm.** The first cut (8/0.15 NMOS, 16/0.35 PMOS, CM of 8 x 8 um) with a 350 nH coil resonated near 600 MHz. An AC run at the operating point showed only 0.2 pF across the RF nodes, of which the rectifier's own devices carry about 20 fF. Devices large enough to carry the plan's share would need widths near 100 um. We grew CM to 12 x 12 um (0.3 pF) and set the coil to 335 nH by sweeping it at -10 dBm, where VOUT peaks at 1.24 V.
-- **CM carries most of the node capacitance.** With CM near three quarters of the 0.38 pF node, the 11.5% spread of cap_mim_m3_1 moves the node by about 8% between cap corners, which costs about 13 points of match efficiency. At -10 dBm into 50 kOhm the function bench of the CI run named in the README reads 1.002 V at ss_cold (match 33%) and 1.017 V at ff_hot (match 47%) against 1.219 V at tt (match 55%). The static CM trim of the plan's power chain section stays the next step for the corners.
+- **CM carries most of the node capacitance.** With CM near three quarters of the 0.38 pF node, the spread of cap_mim_m3_1 (+13% and -12% on a 12 um plate, area and edge terms together) moves the node by about 10% between cap corners. The match has a loaded Q near 20, so at -10 dBm into 50 kOhm the function bench of the CI run of adb2838 read 1.002 V at ss_cold (match 33%) and 1.017 V at ff_hot (match 47%) against 1.219 V at tt (match 55%).
+- **The drawn core moved the tuning and widened the corner spread.** With the extracted rectifier in place of the schematic and its wire estimates, CM at 12 x 12 um gave 1.174 V at tt, 0.918 V at ss_cold and 1.076 V at ff_hot (function bench, `signoff sim`, 2026-12-24). A sweep of CM gave 11.0 um: 1.080, 1.267 and 0.727 V; 11.5 um: 1.228, 1.119 and 0.929 V; 11.75 um: 1.218, 1.019 and 1.020 V at tt, ss_cold and ff_hot. CM is now 11.75 x 11.75 um, which centres the node between the two locked extremes with about 2% of margin at each.
+- **The cap-corner pairings miss at ff, 70 C, cap high** (`signoff run signoff/crossings.toml`, 2026-12-24, commit 255c81c with CM at 11.75 um). Function reads 1.034, 0.942, 1.025 and 1.063 V and sense -10.15, -9.16, -10.30 and -10.36 dBm at ss/0 C/cap low, ff/70 C/cap high, tt/cap high and tt/cap low. Start-up holds everywhere (0.64 to 0.91 us). Fast transistors with a high node capacitance put the match furthest off, and no CM value holds both that pairing and ss_cold. These rows stay in signoff/pending until the node is trimmed.
+- **Three attempts at the static trim of the node capacitance failed** (scratch benches run with `signoff sim` at tt, ss_cold and ff_hot on 2026-12-24; the netlists are not committed). The trim needs a switch powered from VOUT alone that is firmly closed with little gate drive and firmly open under the RF swing, which no single device here gives.
+  - Attempt 1: seven units of 2 x 32 fF MIM with a native nfet_03v3_nvt 16/0.5 switch, switch nodes at VOUT/2 through 2 MOhm of res_high_po, gate on the trim pin. An open unit's nodes swing about 0.3 V around VOUT/2, so the native conducts at each trough. At -10 dBm the match took 15% of the pin power at tt (codes 0 and 3), and at -16 dBm 86% at ss_cold with code 7, where closed switches had only VOUT/2 = 0.07 V of gate drive. The 2 mm bias resistors also added about 35 fF of substrate capacitance to each switch node, which broke the binary weighting.
+  - Attempt 2: a MIM across each switch to cut an open unit's swing to about a third, enhancement nfet_01v8_lvt units (open at power-up) for the two low bits with nodes at 0.3 VOUT, and four native units (closed at power-up, so the bank starts at mid code) for the top bit with nodes at VOUT/2. Every unit then carries three times its step through its switch, and closed units took 9 to 10% of the pin power at -10 dBm at tt. Codes with the top bit open settled at 0.63 to 0.69 V at tt.
+  - Attempt 3: the same with the native nodes at 0.65 VOUT and a bias string of res_xhigh_po. Eight res_xhigh_po made the macro's RF transient 70% slower, and every code with the top bit open settled low at every corner (0.48 V at tt, 0.67 V at ss_cold). A run with ideal switches in the same bank gave 0.19, 0.39, 0.57, 0.75, 1.02, 1.18, 1.18 and 1.10 V for codes 0 to 7 at tt, steps of 13.7 fF (3.5% of the node). The match is sharper than the plan assumed, so one step off the best code costs 10 to 15% of VOUT, and finer steps would need a fourth bit.
+- **Four further trim banks, tried in a copy of the tree, also failed** (scratch runs with `signoff sim` at tt, ss_cold, ff_hot and the cap pairings, 2026-12-24, on the design before the core was drawn). Enhancement switches (nfet_01v8 with the gate at VOUT and the switch nodes tied to the trim pin) reached Q of 450 to 1,000 and 1 to 3% of loss at VOUT = 1 V but open below about 0.7 V, so at -16 dBm at tt VOUT collapsed to 0.14 V. Natives stay closed at VGS = 0 but cannot be opened below about 0.6 V of VOUT, and their closed Q at ss is only about 100. A native MSB with lvt LSBs gave 0.20 V at tt at -16 dBm. The best bank (three native units of 100, 200 and 400 um, nodes biased from the trim pins through 0.5 MOhm, no divider) held 1.05 V or more at -10 dBm at every locked corner and both pairings, but took 8 to 29% of the pin power at -16 dBm, left two stable states at -16 dBm at ss_cold and at ff, 70 C, cap high (0.03 V or 0.35 V from a low or a high preset), and cost 3 to 4 dB below -14 dBm against the untrimmed match. It was not taken. The range has to span about 26% of the MIM to cover its spread, so any state at power-up sits about 20% from the tuned node at one cap extreme.
 - **PCE falls from 68% at -16 dBm to 22% at 0 dBm without the limiter holding VOUT** (pce bench at tt with `signoff sim`, before the limiter was added). The NMOS pair is still conventionally cross-coupled and conducts backwards once the swing exceeds VOUT, and RFB burns a²/(2 RFB) with a growing gate swing. The self-biased PMOS still leaves the rectifier 1.74 times the peer's PCE at 6 dB above the peer's peak at 50 kOhm (ratio bench, tt, same run).
+
+- **PCE at the 1 V point sits 13 points below the peak** (53.6% at -10 dBm against 66.9% at -16 dBm at tt). A scratch bench at tt that splits the pin power (2026-12-24) gave, at -13 and -10 dBm, RFB1 and RFB2 together 8.9% and 7.5% of the pin power (a gate swing of 0.53 and 0.72 V on 128 kOhm), the limiter and monitor about 2%, and the rest of the rectifier, conduction and reverse conduction of MN and MP, 26% and 37%. The fall above the peak is therefore the devices' reverse conduction, which grows with VOUT, and not RFB. One attempt with MN at 8/0.15 instead of 12/0.15 gave 67.1%, 63.1% and 53.3% at -16, -13 and -10 dBm against 66.9%, 62.1% and 53.6% (three-point pce bench, tt), which does not move the peak, so MN stays at 12/0.15. RFB cannot grow much further, since the rectifier's bias resistor is specified near 100 kOhm.
 
 ## Limiter
 
@@ -15,6 +24,7 @@ Failures met while designing, each with its cause and fix.
 - **The limiter draws 12.7 uA at 1.4 V at ff_hot** (18 uA at ff, 70 C, high resistance) against a working target of 1.4 uA. Two diodes and the clamp each move 0.1 to 0.15 V from ss_cold to ff_hot, and 1.4 uA to 300 uA spans more again, so the knee spreads by 0.35 V. No sizing of this structure met both ends. The loss at the VOUT of peak PCE is small (0.16 uA at 1.0 V at ff_hot), but the top of the 1.0 to 1.8 V rail is not reached at ff_hot. This stays open (design review row F3).
 - **The knee still spread by 0.35 V from ss_cold to ff_hot** (1.543 V and 1.195 V, limiter bench) because the two weak-inversion diodes drift by 2.2 mV/K together. A sizing sweep of about 500 stacks (one or two diodes, lvt or standard threshold, W from 0.42 to 20 um, L up to 160 um, 0.6 to 4.8 MOhm) showed the clamp gate at the knee moving 113 mV between those corners in every variant, and no pair below 0.30 V of spread. The stack is now one nfet_01v8 diode of 2/120 (six 2/20 segments in series, the longest L that the kit models) on the same 2.4 MOhm. It runs in strong inversion at the knee and drifts by 0.7 mV/K. The knee reads 1.370, 1.450 and 1.261 V at tt, ss_cold and ff_hot (spread 0.189 V), the current at 1.95 V is at least 556 uA (ss, 0 C, low resistance), the 0 dBm peak on 100 pF at most 1.808 V, the phase margin at least 89.5 deg, and the idle current 0.837 uA at tt (`signoff sim` runs of the limiter, clamp, loop and idle benches in a clean copy, 2026-12-24). A diode biased right at its zero-temperature-coefficient current would drop about 1.5 V, so this one sits above that point. The knee at ff_hot is still 1.26 V, so the top of the rail at ff_hot stays open (F3).
 - **The old stack clamped only 236 uA at 1.95 V at fs, 0 C, low resistance**, where the nfet threshold sits 27 mV above tt. The single diode gives 470 uA there, and 1.775 V peak at 0 dBm into 100 kOhm. The corner is now a row of signoff/crossings.toml.
+- **With the long diode, VOUT creeps up by 10 to 40 mV for several microseconds after a start from zero at 0 dBm** (1.57 V at 1 us, 1.73 V at 4 us and 1.742 V from 6 us on at tt, 20 pF, scratch run of 12 us). The fast rise couples onto the diode's inner nodes through its gate capacitance, and they discharge through the stack's sub-microampere current. The clamp bench therefore ends with a run from the operating point at its end level (vout_settled_v), and vout_max_v is the larger of the peak and that level. The load-step bench starts from the operating point near the clamp level rather than from zero.
 - **The loop bench could not find the limiter's two halves**, because signoff supplies only listed cells that a deck instantiates. The deck includes the limiter's file itself.
 
 ## Power-good monitor
@@ -27,8 +37,35 @@ Failures met while designing, each with its cause and fix.
 - **PG reached 0.55 V at ff_hot with VREF at 0 and VOUT at 0.4 to 0.55 V**, because the watch node swings only to VOUT/2. A full-swing inverter (REFLOST) now resets the arming node.
 - **rise_v moved with the time step (0.897 to 0.900 V)** because PG's switching current dipped the bench's rail through its 1 kOhm. The bench rail carries 100 pF.
 
+## Layout
+
+- **The first DRC run failed capm.2b_a and capm.11**, met3 of the resistor ties too close to the MIM plates. The resistors moved up by 0.3 um.
+- **A first planted layout slip also broke DRC.** A gate via of an inner NMOS moved to the wrong RF track was caught by LVS but left a met3 notch, so it was not a clean slip. The planted fault now moves one gate stub of MP2 onto the GP1 track, which LVS alone catches. Joining RFB2 to GP1, the other obvious slip, would also short GP1 to GP2 through CP4's top plate in this floorplan.
+- **Magic reports two problems when it writes the GDS**, a disagreement between parent and child cells on the resistors' RPM layer. The RPM written is the same as a lone resistor's, and both DRC decks pass, so the message is left as it is and noted in the script.
+- **The drawn core adds about 18 fF to each RF node**, of which 10.5 fF is the bottom plate of its CP to substrate and about 7.5 fF wiring to VSS and VOUT. Magic also counts 39 fF of met4 over met3 in parallel with each CP, about 4% more coupling. The extracted RFP and RFN agree within 0.05 fF.
+
+- **PG pulsed high with VREF at 0 at fs, 0 C** (late copy of the pgood bench, every res/cap pairing, `signoff sim` runs at the range crossings on 2026-12-24), because the inverter behind the reference watch read WATCH (about VOUT/2) as low against its fast pfet. REFOK is now pulled up through a half copy of the comparator's bias (XMW7), so it can rise only while the VREF-biased pair conducts, and XMW3 is 4 um wide. A 0.42/4 copy made PG miss start-up at ss_cold, and XMW3 at 12 um slowed REFOK there.
+- **PG dropped at 1.76 to 1.86 V at fs, 0 C** on a slow ramp to 1.95 V with VREF present, because XMW1 lifted WATCH with TAP near 1.1 V. XMW8 in series below XMW1 has its body on VOUT, and XMW2 is 16 um wide, so WATCH stays under 25 mV at 1.95 V. The pgood bench now ramps a copy to 1.95 V and back (pg_top_held) and one with VREF at 0 (pg_noref_low).
+- **PG pulsed with VREF at 0 at 0.61 to 0.64 V at fs, 70 C** on the same slow ramp, because REFOK rose and leakage through XMS armed the monitor. The bias copy behind REFOK removed it.
+- **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider. XMW1 keeps its own well and the body effect sits on XMW8.
+- **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
+- **At fs, 0 C, cap high the arming latch still sets with VREF at 0** (REFOK 0.63 V and ARMED 0.76 V at VOUT 0.77 V), and REFLOST resets it by 6.6 us, long before the late VREF. PG stays low only because the comparator output is low then. At ss_cold the stacked pull-up lifts WATCH to only about 0.2 V with VREF at 0, so REFLOST stays low from 20 to 31 us of the late copy, although nothing arms. Not fixed yet: a weaker copy or a wider XMW3 fixes the arming but makes PG miss start-up at ss_cold.
+- **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet.
+
 ## Benches
 
 - **wrdata refused to write ("Option 'singlescale' not possible").** The sweep loops reused the name `pav` for the loop's scalar and for the column vector. `let` then wrote into the vector of an older plot, so the columns had different lengths. The loop scalar is now called `level`.
 - **The whole macro's RF transient cost 32 s per microsecond**, 20 s of it in the sixteen res_xhigh_po units of the divider, which ngspice evaluates as nonlinear elements. Each divider segment is now one resistor of the same total length (rise_v and hyst_v unchanged to 0.1 mV at tt), and the RF benches step at 40 ps instead of 20 ps (PCE unchanged to 0.01 points and VOUT to 2 mV at -10 dBm). A 1,000-cycle transient of the macro now costs about 18 s of one core.
+- **The sense figure interpolated across 1 dB** while its margin at ss_cold was 0.03 dB. The bench now brackets the 1 V crossing a dB at a time and halves the bracket four times, and interpolates inside the last 1/16 dB (bracket_db). At tt this moved the figure from -12.11 to -12.07 dBm with eight points instead of ten.
+- **VOUT still crept by up to 5 mV across the averaged window at ss_cold.** The reset between the 5 pF settle and the 100 pF run starts the gate bias nodes afresh, and VOUT then moves on the 100 pF time constant of about 2.5 us. The function bench prints the creep (vout_drift_mv), and pce and sense print the largest over their points (settle_drift_mv). A positive creep makes vout_v read low.
+- **A 10 mV settling band read zero at every corner in the load-step bench**, because the clamp holds the 100 to 50 kOhm step to 8 to 11 mV while the RF ripple on VOUT is about 11 mV peak to peak. The step post averages VOUT over one RF period and settles to a 1 mV band. The step settles in 180 to 230 ns with 2 to 2.4 mV of overshoot and no ringing, in line with the loop bench's 91 to 99 deg of phase margin at the time (`signoff sim` at tt, ss_cold and ff_hot, 2026-12-24, with the limiter's earlier two-diode stack).
+- **A mismatch sample of the pce bench stopped with "Timestep too small" at the coil node** (sample 5 at tt, 0 dBm, `signoff run` on 2026-12-24). Damping the trapezoidal rule with xmu = 0.4 cleared it but lowered VOUT at -10 dBm at tt from 1.218 to 1.081 V, because numerical damping acts as loss in the high-Q match, and Gear integration is damped the same way. A gmin of 1e-11 S cleared the failing run and left the function figures unchanged to the last digit, so every configuration sets it.
+- **The pce bench's 19 points per run set the CI time**, eleven runs of it with the mismatch samples. It now runs every other dB from -18 to 0 dBm and then the two levels beside the best of them, 12 points, and the peak at tt is unchanged (66.91% at -16 dBm).
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
+
+## Where the design leaves the plan
+
+- **Limiter bottom resistor.** The plan keeps it near 100 kOhm for loop margin. At 100 to 160 kOhm the stack drew 1 to 2 uA at 1.2 V at tt, so it is 2.4 MOhm, and a 0.2 pF MIM from VOUT to the clamp gate restores the loop (at least 89.5 deg of phase margin on 20 and 100 pF).
+- **Limiter diode bias.** The plan asks for diodes near their zero-temperature-coefficient current at the knee. The single 2/120 diode drifts by 0.7 mV/K, because a diode at that current would drop about 1.5 V and put the knee near 1.9 V at tt.
+- **Start-up time.** The plan expects VOUT to cross 0.9 V 1.2 to 2 us after RF is applied. The start-up bench crossed it at 0.35 to 0.48 us, and PG rose at 0.51 to 0.66 us (CI run of adb2838), because the rectifier's input resistance stays low while the 20 pF charges.
+- **Clamp current.** The plan budgets 300 to 500 uA from the rectifier at 0 dBm into 100 kOhm. At ss_cold the macro settled at 1.84 V with about 125 uA from the rectifier (CI run of adb2838), so the clamp current row holds a larger figure than the rectifier can deliver there.
