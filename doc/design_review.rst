@@ -167,9 +167,9 @@ project that covers it. Rows marked "not built yet" stay in
      - serious
      - Not fixed. CM was retuned on the extracted core (11.75 um), which
        keeps the locked corners about 2% above 1 V but misses ff, 70 C, cap
-       high (0.942 V). Three attempts at the static trim failed on switch
-       loss and on open switches conducting under the RF swing (design
-       notes, Rectifier and match).
+       high (0.942 V). Seven attempts at the static trim failed on switch
+       loss, on open switches conducting under the RF swing, or on a
+       self-holding low state (design notes, Rectifier and match).
      - ``function`` and ``sense`` at every locked corner; own rows
        function_cap_pairings, sensitivity_cap_pairings and
        startup_cap_pairings in ``signoff/crossings.toml``; listed in
@@ -220,8 +220,9 @@ project that covers it. Rows marked "not built yet" stay in
        far under its tuned value and a low state holds itself from -18 to
        -16 dBm at ff_hot.
      - serious
-     - Attempt 2 and 3 used native units for the top bit, so the bank
-       powers up at mid code. The trim is not built (W1).
+     - Banks with native units power up near mid code or at one end, but
+       the best of them still held two states at -16 dBm at ss_cold and at
+       ff, 70 C, cap high. The trim is not built (W1).
      - Not covered; the trim is listed in ``signoff/pending``
    * - T2
      - A search at -14 dBm lies in a bistable band at ss with cap low and

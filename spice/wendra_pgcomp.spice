@@ -26,26 +26,16 @@ XB2N ABOVE BELOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0
 XB2P ABOVE BELOW VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REFERENCE WATCH
-XMW1 WSTACK VREF TAP TAP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; own well, small gate on TAP
-XMW8 WATCH VREF WSTACK VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; body on VOUT, limits XMW1 at 1.95 V
-XMW2 WATCH VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; beats XMW1 at 1.95 V, fs
-XMW3 REFOK WATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; beats XMW7 while VOUT ramps, fs
-XMW4 REFOK WATCH OKTOP VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW7 OKTOP MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XML2, sets REFOK in time at ss_cold start-up
+XMW1 WATCH VREF TAP TAP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; own well, low leak off TAP
+XMW2 WATCH VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; beats XMW1 at 1.95 V
+XMW3 REFOK WATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reads VOUT/2 as high
+XMW4 REFOK WATCH VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW5 REFLOST REFOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW6 REFLOST REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * XMW1 takes its supply from TAP, so it draws nothing while VREF sits near TAP, and WATCH
-* rises to about VOUT/2 when VREF is absent. With VREF present and TAP near 1.1 V, the fs
-* pfet lifted WATCH past XMW2 and reported VREF lost. XMW8 has its body on VOUT, and the body
-* effect holds it off there. XMW1 keeps its own well because a body on VOUT put a junction
-* on TAP, and the idle bench then found a false operating point of the divider at tt.
-*
-* REFOK is pulled up through XMW7, a copy of the comparator's bias, so it cannot rise while
-* XM2 is off. A plain inverter on WATCH, which swings only to VOUT/2, lost to its fs pfet and
-* let REFOK rise with VREF at 0. While VOUT ramps, XCM still draws current through the copy,
-* and XMW3 has to outweigh it. REFLOST gives the full swing that ARMED needs to stay down
-* against leakage at ff_hot.
+* rises to about VOUT/2 when VREF is absent. REFLOST gives the full swing that ARMED needs
+* to stay down against leakage at ff_hot.
 
 * ARMING
 XGNA ARMGATE BELOW GATESTACK VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

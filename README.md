@@ -78,7 +78,7 @@ Two commands, from the project's root:
 | `make bench` | runs the function bench (whole macro, -10 dBm into 50 kOhm on 100 pF) at typical and prints its figures |
 | `make test` | runs the pytest cases, then `signoff run` whole on each configuration in signoff/ |
 
-`bash .ci/run` installs what the project uses (make, ngspice if absent, and numpy, scipy, scikit-rf and pytest in build/venv) and runs `make test`.
+Both make their own Python venv in build/venv (numpy, scipy, scikit-rf and pytest) on first use, and `make test` builds the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints its verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make test` accepts it. SIGNOFF FAIL or ERROR fails `make test`.
 
@@ -87,8 +87,9 @@ The project needs `signoff`, the sign-off tool installed on this machine, and th
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and wendra.spice, the macro |
+| layout/ | the Magic Tcl script that draws wendra_rect, and the generator of doc/wendra_rect_layout.png |
 | benches/ | ngspice testbenches, one per figure, and board.spice (antenna, coil, pads, storage and load) |
 | wendra/ | the measurements that turn simulator output into figures |
-| tests/ | pytest cases; tests/cases holds the inputs that the project writes itself |
+| tests/ | pytest cases; tests/cases holds the inputs that the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the layout plot |

@@ -44,12 +44,10 @@ Failures met while designing, each with its cause and fix.
 - **Magic reports two problems when it writes the GDS**, a disagreement between parent and child cells on the resistors' RPM layer. The RPM written is the same as a lone resistor's, and both DRC decks pass, so the message is left as it is and noted in the script.
 - **The drawn core adds about 18 fF to each RF node**, of which 10.5 fF is the bottom plate of its CP to substrate and about 7.5 fF wiring to VSS and VOUT. Magic also counts 39 fF of met4 over met3 in parallel with each CP, about 4% more coupling. The extracted RFP and RFN agree within 0.05 fF.
 
-- **PG pulsed high with VREF at 0 at fs, 0 C** (late copy of the pgood bench, every res/cap pairing, `signoff sim` runs at the range crossings on 2026-12-24), because the inverter behind the reference watch read WATCH (about VOUT/2) as low against its fast pfet. REFOK is now pulled up through a half copy of the comparator's bias (XMW7), so it can rise only while the VREF-biased pair conducts, and XMW3 is 4 um wide. A 0.42/4 copy made PG miss start-up at ss_cold, and XMW3 at 12 um slowed REFOK there.
-- **PG dropped at 1.76 to 1.86 V at fs, 0 C** on a slow ramp to 1.95 V with VREF present, because XMW1 lifted WATCH with TAP near 1.1 V. XMW8 in series below XMW1 has its body on VOUT, and XMW2 is 16 um wide, so WATCH stays under 25 mV at 1.95 V. The pgood bench now ramps a copy to 1.95 V and back (pg_top_held) and one with VREF at 0 (pg_noref_low).
-- **PG pulsed with VREF at 0 at 0.61 to 0.64 V at fs, 70 C** on the same slow ramp, because REFOK rose and leakage through XMS armed the monitor. The bias copy behind REFOK removed it.
-- **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider. XMW1 keeps its own well and the body effect sits on XMW8.
+- **At fs, 0 C the reference watch fails three ways** (pgood bench at the range crossings, `signoff sim`, 2026-12-24): PG pulses high with VREF at 0 while VOUT climbs through 0.84 V (late copy, every res/cap pairing), and on a slow ramp to 1.95 V with VREF present PG drops at 1.76 to 1.86 V. At fs, 70 C a slow ramp with VREF at 0 gives a pulse at 0.61 to 0.64 V. The inverter behind the watch reads WATCH (about VOUT/2) as low against its fast pfet, and at the top of the rail XMW1 lifts WATCH with TAP near 1.1 V. The pgood bench now ramps a copy to 1.95 V and back (pg_top_held) and one with VREF at 0 (pg_noref_low), and the three fs cases are rows of signoff/crossings.toml. Not fixed yet.
+- **A mended watch cleared the fs cases but lost start-up at ss.** REFOK pulled up through a half copy of the comparator's bias (2/4, with XMW3 at 4 um), and XMW8 in series below XMW1 with its body on VOUT, held every pgood row at every crossing and at the locked corners. At ss, 0 C with low resistance and cap low VOUT passed 0.9 V by 0.6 us, REFOK rose only after BELOW had fallen, the fast arming window was missed, and PG stayed low for 5 us (crossing configuration, startup bench). A full copy with XMW3 at 8 um lost start-up at ss_cold as well. The comparator is back to its earlier watch. A 0.42/4 copy and XMW3 at 12 um had also missed start-up at ss_cold.
+- **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider, so XMW1 keeps its own well.
 - **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
-- **At fs, 0 C, cap high the arming latch still sets with VREF at 0** (REFOK 0.63 V and ARMED 0.76 V at VOUT 0.77 V), and REFLOST resets it by 6.6 us, long before the late VREF. PG stays low only because the comparator output is low then. At ss_cold the stacked pull-up lifts WATCH to only about 0.2 V with VREF at 0, so REFLOST stays low from 20 to 31 us of the late copy, although nothing arms. Not fixed yet: a weaker copy or a wider XMW3 fixes the arming but makes PG miss start-up at ss_cold.
 - **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet.
 
 ## Benches
