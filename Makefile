@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: bench test pytest signoff lock clean layout
 
 # the main bench at typical, with its figures
-bench: $(VENV)/ready
+bench: $(VENV)/ready layout
 	signoff sim signoff/wendra.toml function --corner tt
 
 # unit tests, then every sign-off configuration, whole

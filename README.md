@@ -1,6 +1,8 @@
 # WENDRA
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, a MIM shunt on chip), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output.
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, a MIM shunt on chip), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are still simulated from their schematics.
+
+![wendra_rect layout](doc/wendra_rect_layout.png)
 
 ```
  antenna, 50 Ohm balanced                  WENDRA macro
@@ -17,57 +19,72 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit adb2838 on 2026-12-23 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 809 s of wall time (13.5 minutes) on 8 cores (`make test`, both configurations). Every figure is from transistor-level schematics in ngspice, with junction areas and estimated wire loads. The rectifier core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance). Mismatch runs use 8 fixed seeds at tt.
+The figures below come from the CI run of commit 13f7e9d on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 19.8 minutes of wall time on 8 cores (1,188 s for `make test`, three configurations in turn). Every figure is from ngspice at transistor level with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml.
 
-The rows are copied from the run's build/signoff/wendra/spec/table.md and build/signoff/crossings/spec/table.md. The last three come from signoff/crossings.toml.
+The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF OPEN for wendra and crossings, and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). Both planted faults were caught.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, typical | at least 1 V | 1.219 V | tt | 1.219 V | met on the schematic |
-| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, every corner | at least 1 V | 1.002 V | ss_cold | 1.002 to 1.219 V | met on the schematic |
-| Available power for 1 V across 50 kOhm, whole macro, extracted core | at most -10 dBm | -10.03 dBm | ss_cold | -12.11 to -10.03 dBm | met on the schematic |
-| Peak PCE at 50 kOhm on 100 pF, whole macro, extracted core | at least 40 % | 63.39 % | ss_cold | 63.39 to 66.94 % | met on the schematic |
-| Peak PCE at 50 kOhm, whole macro, fixed-seed mismatch at typical | at least 40 % | 66.77 % | tt sample 1 | 66.77 to 67.29 % | met on the schematic |
-| PCE over the peer's at 6 dB above the peer's peak-PCE power, rectifiers without limiter, schematic, typical | at least 1.3 | 1.737 | tt rload=50k | 1.737 to 1.972 | met on the schematic |
-| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 |  |  |  | not measured |
-| Highest output at 0 dBm into 100 kOhm on 100 pF, from zero, transistors | at most 1.95 V | 1.838 V | ss_cold | 1.607 to 1.838 V | met on the schematic |
-| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, transistors | at most 3 us | 0.6603 us | ss_cold | 0.5072 to 0.6603 us | met on the schematic |
-| Limiter plus monitor current at 1.2 V with no RF, transistors, typical | at most 1.5 uA | 0.81159 uA | tt | 0.81159 uA | met on the schematic |
-| Power-good rising threshold on VOUT, untrimmed, transistors | at least 0.85, at most 0.95 V | 0.8992 V | tt | 0.8992 to 0.9004 V | met on the schematic |
-| Power-good rising threshold, fixed-seed mismatch at typical | at least 0.85, at most 0.95 V | 0.8872 V | tt sample 1 | 0.8872 to 0.9113 V | met on the schematic |
-| Power-good hysteresis on VOUT, transistors | at least 0.07, at most 0.13 V | 0.1032 V | ss_cold | 0.1 to 0.1032 V | met on the schematic |
-| Phase margin of the limiter's shunt loop while clamping, transistors | at least 45 deg | 90.8 deg | ff_hot cstore=100p | 90.8 to 99.12 deg | met |
-| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts |  |  |  | not measured |
-| Available power for 1 V across 50 kOhm at typical | at most -13 dBm | -12.11 dBm | tt | -12.11 dBm | missed on the schematic (stretch) |
-| Dynamic range at 50 kOhm on the model at typical | at least 6 |  |  |  | not measured (stretch) |
-| PG stays low while VOUT sits at 0.85 V and VREF rises after it within 5 us (1 = held low) | at least 1 | 1 | tt | 1 | met on the schematic |
-| Limiter current at 1.0 V, above the VOUT of peak PCE, at most 5% of the 50 kOhm load current | at most 1 uA | 0.16105 uA | ff_hot | 0.16105 uA | met on the schematic |
-| Limiter current at 1.95 V, enough for the rectifier at 0 dBm into 100 kOhm | at least 300 uA | 434.31 uA | ss_cold | 434.31 to 2099 uA | met on the schematic |
-| Clamp current at 1.95 V, ss, 0 C, low resistance | at least 300 uA | 337.11 uA | ss_cold_rlow | 337.11 uA | met on the schematic |
-| Highest output at 0 dBm into 100 kOhm from zero, ss, 0 C, low resistance | at most 1.95 V | 1.858 V | ss_cold_rlow | 1.858 V | met on the schematic |
-| Limiter current at 1.0 V, above the VOUT of peak PCE, within 5% of the 50 kOhm load current; ff, 70 C, high resistance | at most 1 uA | 0.15869 uA | ff_hot_rhigh | 0.15869 uA | met on the schematic |
+| Row | Limit | Worst | Where | Range | Status | Netlist |
+|---|---|---|---|---|---|---|
+| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, typical | at least 1 V | 1.218 V | tt | 1.218 V | met | extracted core, other blocks schematic |
+| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, every corner | at least 1 V | 1.02 V | ss_cold | 1.02 to 1.218 V | met | extracted core, other blocks schematic |
+| Available power for 1 V across 50 kOhm, whole macro, extracted core | at most -10 dBm | -10.16 dBm | ff_hot | -12.09 to -10.16 dBm | met | extracted core, other blocks schematic |
+| Peak PCE at 50 kOhm on 100 pF, whole macro, extracted core | at least 40 % | 62.8 % | ss_cold | 62.8 to 66.91 % | met | extracted core, other blocks schematic |
+| Peak PCE at 50 kOhm, whole macro, fixed-seed mismatch at typical | at least 40 % | 66.61 % | tt sample 1 | 66.61 to 67.11 % | met | extracted core, other blocks schematic |
+| PCE over the peer's at 6 dB above the peer's peak-PCE power, rectifiers without limiter, schematic, typical | at least 1.3 | 1.847 | tt rload=50k | 1.847 to 2.114 | met | extracted core against the schematic peer |
+| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 |  |  |  | not measured | model (not built) |
+| Highest output at 0 dBm into 100 kOhm on 100 pF, from zero, transistors | at most 1.95 V | 1.76 V | ss_cold | 1.679 to 1.76 V | met | extracted core, other blocks schematic |
+| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, transistors | at most 3 us | 0.6363 us | ss_cold | 0.5109 to 0.6363 us | met | extracted core, other blocks schematic |
+| Limiter plus monitor current at 1.2 V with no RF, transistors, typical | at most 1.5 uA | 0.83679 uA | tt | 0.83679 uA | met | schematic |
+| Power-good rising threshold on VOUT, untrimmed, transistors | at least 0.85, at most 0.95 V | 0.8993 V | tt | 0.8993 to 0.9004 V | met | schematic |
+| Power-good rising threshold, fixed-seed mismatch at typical | at least 0.85, at most 0.95 V | 0.8911 V | tt sample 1 | 0.8911 to 0.908 V | met | schematic |
+| Power-good hysteresis on VOUT, transistors | at least 0.07, at most 0.13 V | 0.1031 V | ss_cold | 0.1 to 0.1031 V | met | schematic |
+| Phase margin of the limiter's shunt loop while clamping, transistors | at least 45 deg | 89.52 deg | ff_hot cstore=100p | 89.52 to 94.37 deg | met | schematic |
+| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts |  |  |  | not measured | model (not built) |
+| Available power for 1 V across 50 kOhm at typical | at most -13 dBm | -12.09 dBm | tt | -12.09 dBm | missed (stretch) | extracted core, other blocks schematic |
+| Dynamic range at 50 kOhm on the model at typical | at least 6 |  |  |  | not measured (stretch) | model (not built) |
+| PG stays low while VOUT sits at 0.85 V and VREF rises after it within 5 us (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
+| PG stays high from its rise up to 1.95 V and back down to the falling threshold, slow ramp with VREF present (1 = held) | at least 1 | 1 | tt | 1 | met | schematic |
+| PG never rises over a slow ramp of VOUT to 1.95 V and back with VREF at 0 (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
+| Settling of VOUT to 1 mV after a 100 to 50 kOhm load step while clamping at 0 dBm on 20 pF | at most 1000 ns | 25.27 ns | ff_hot | 18.57 to 25.27 ns | met | extracted core, other blocks schematic |
+| Settling of VOUT to 1 mV after the load steps back from 50 to 100 kOhm while clamping | at most 1000 ns | 22.41 ns | ff_hot | 17.72 to 22.41 ns | met | extracted core, other blocks schematic |
+| Limiter current at 1.0 V, above the VOUT of peak PCE, at most 5% of the 50 kOhm load current | at most 1 uA | 0.11845 uA | ff_hot | 0.11845 uA | met | schematic |
+| Limiter current at 1.95 V, enough for the rectifier at 0 dBm into 100 kOhm | at least 300 uA | 916.08 uA | ss_cold | 916.08 to 1285.5 uA | met | schematic |
+| Clamp current at 1.95 V, ss, 0 C, low resistance | at least 300 uA | 556.03 uA | ss_cold_rlow | 556.03 uA | met | schematic |
+| Highest output at 0 dBm into 100 kOhm from zero, ss, 0 C, low resistance | at most 1.95 V | 1.809 V | ss_cold_rlow | 1.809 V | met | extracted core, other blocks schematic |
+| Limiter current at 1.0 V, above the VOUT of peak PCE, within 5% of the 50 kOhm load current; ff, 70 C, high resistance | at most 1 uA | 0.1153 uA | ff_hot_rhigh | 0.1153 uA | met | schematic |
+| Clamp current at 1.95 V, fs, 0 C, low resistance | at least 300 uA | 469.54 uA | fs_cold_rlow | 469.54 uA | met | schematic |
+| Output at -10 dBm into 50 kOhm on 100 pF, cap corner against process | at least 1 V | 0.9423 V | ff_hot_chigh | 0.9423 to 1.063 V | missed | extracted core, other blocks schematic |
+| Available power for 1 V across 50 kOhm, cap corner against process | at most -10 dBm | -9.163 dBm | ff_hot_chigh | -10.36 to -9.163 dBm | missed | extracted core, other blocks schematic |
+| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, cap corner against process | at most 3 us | 0.9126 us | ff_hot_chigh | 0.6352 to 0.9126 us | met | extracted core, other blocks schematic |
+| PG stays low while VREF rises late, fs, 0 C, low resistance | at least 1 | 0 | fs_cold_rlow | 0 | missed | schematic |
+| PG held from its rise to 1.95 V and back, fs, 0 C, low resistance | at least 1 | 0 | fs_cold_rlow | 0 | missed | schematic |
+| PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance | at least 1 | 0 | fs_hot_rlow | 0 | missed | schematic |
+| Peak PCE at 50 kOhm of the drawn rectifier core alone, behind the board and a bench-side shunt capacitance | at least 40 % | 63.56 % | ss_cold | 63.56 to 69.13 % | met | extracted core |
 
-Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the model rows (dynamic range and model agreement), the drawn core, the planted faults, the datasheet, the oxide overstress of the rectifier devices, and three findings of the design review (cap-corner pairing, limiter knee spread, a VREF stuck part-way).
+Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the model rows (dynamic range and model agreement), the static trim of the match, the cap-corner pairing at ff, 70 C, cap high, three power-good cases at the fs corners, the oxide overstress of the rectifier's PMOS, the limiter's knee at ff_hot, the monitor's current at hot corners, the circuit fault that must move the model, and the datasheet. The match is not trimmed, so there is no trim code.
 
 Further figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Match efficiency at -10 dBm (%) | 55.04 | 33.39 | 47.26 |
-| PCE at -10 dBm into 50 kOhm (%) | 53.6 | 63.37 | 43.28 |
-| Available power of peak PCE (dBm) | -16 | -9 | -15 |
-| VOUT at peak PCE (V) | 0.612 | 1.099 | 0.4966 |
-| Clamp peak on 20 pF, 0 dBm from zero (V) | 1.751 | 1.841 | 1.611 |
-| MP1/MP2 largest gate-drain voltage, clamp bench (V) | 3.083 | 3.201 | 2.863 |
-| MN1/MN2 largest gate-drain voltage, clamp bench (V) | 2.179 | 2.22 | 2.06 |
-| Clamp largest drain-source voltage (V) | 1.751 | 1.841 | 1.611 |
-| Limiter current at 1.2 V (uA) | 0.1509 | 0.0961 | 0.9571 |
-| Limiter current at 1.95 V (uA) | 1078 | 434.3 | 2099 |
-| Rail where the limiter takes 0.9 uA (V) | 1.396 | 1.543 | 1.195 |
+| Match efficiency at -10 dBm (%) | 55.31 | 34.84 | 48.04 |
+| PCE at -10 dBm into 50 kOhm (%) | 53.24 | 62.8 | 42.79 |
+| Available power of peak PCE (dBm) | -16 | -10 | -15 |
+| VOUT at peak PCE (V) | 0.604 | 1.02 | 0.497 |
+| VOUT creep across the averaged window at -10 dBm (mV) | -0.77 | 4.36 | -1.03 |
+| Clamp bench, settled rail at 0 dBm into 100 kOhm (V) | 1.731 | 1.76 | 1.679 |
+| MP1/MP2 largest gate-drain voltage, clamp bench (V) | 3.04 | 3.066 | 2.96 |
+| MN1/MN2 largest gate-drain voltage, clamp bench (V) | 2.157 | 2.15 | 2.122 |
+| Clamp largest drain-source voltage (V) | 1.729 | 1.756 | 1.675 |
+| Limiter current at 1.2 V (uA) | 0.176 | 0.125 | 0.472 |
+| Limiter current at 1.95 V (uA) | 1136 | 916 | 1285 |
+| Rail where the limiter takes 0.9 uA (V) | 1.370 | 1.450 | 1.261 |
 | Power-good falling threshold (V) | 0.7979 | 0.7972 | 0.7998 |
-| Hysteresis switch resistance over its segment (%) | 0.6707 | 0.631 | 0.767 |
-| VOUT when PG rises at start-up (V) | 1.047 | 0.9964 | 0.9494 |
-
+| Hysteresis switch resistance over its segment (%) | 0.671 | 0.631 | 0.767 |
+| VOUT when PG rises at start-up (V) | 1.042 | 1.007 | 0.950 |
+| Load step 100 to 50 kOhm while clamping: VOUT before and after (V) | 1.732, 1.7235 | 1.761, 1.7515 | 1.679, 1.670 |
+| Load step: undershoot, and overshoot on the way back (mV) | 0.26, 0.33 | 0.54, 0.58 | 0.03, 0.09 |
+| Drawn core alone, peak PCE behind an ideal shunt (%) | 69.13 | 63.56 | 69.02 |
 
 ## Use
 
@@ -78,7 +95,7 @@ Two commands, from the project's root:
 | `make bench` | runs the function bench (whole macro, -10 dBm into 50 kOhm on 100 pF) at typical and prints its figures |
 | `make test` | runs the pytest cases, then `signoff run` whole on each configuration in signoff/ |
 
-Both make their own Python venv in build/venv (numpy, scipy, scikit-rf and pytest) on first use, and `make test` builds the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
+Both make their own Python venv in build/venv (numpy, scipy, scikit-rf and pytest) on first use, and both build the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints its verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make test` accepts it. SIGNOFF FAIL or ERROR fails `make test`.
 
