@@ -101,3 +101,34 @@ def test_clamp_fails_without_the_settled_run(tmp_path):
     (tmp_path / "clamp_settled").unlink()
     with pytest.raises(MeasurementError):
         rf.clamp(str(tmp_path))
+
+def sense_point(path, level_dbm, vout_start, vout_stop):
+    # 600 cycles with a pin current in phase with the pin voltage, so the point has real power
+    t = np.linspace(0, 600 / rf.FREQUENCY, 60001)
+    drive = 0.5 * np.sin(2 * np.pi * rf.FREQUENCY * t)
+    vout = np.interp(t, [t[0], t[-1]], [vout_start, vout_stop])
+    write(path, {
+        "time": t, "vrfp": drive, "irfp": 1e-5 * drive, "vrfn": -drive, "irfn": -1e-5 * drive,
+        "vout": vout, "pav": level_dbm + 0 * t, "rl": 5e4 + 0 * t, "cs": 1e-10 + 0 * t,
+    })
+
+
+def test_sense_interpolates_inside_the_last_bracket(tmp_path, capsys):
+    # coarse points a dB apart, then halvings; the crossing lies at -12.05 dBm
+    levels = [-15, -14, -13, -12, -12.5, -12.25, -12.125, -12.0625]
+    for index, level in enumerate(levels):
+        vout = 1.0 + 0.4 * (level + 12.05)
+        sense_point(tmp_path / f"sense_{index}", level, vout, vout)
+    rf.sense(str(tmp_path))
+    result = figures(capsys)
+    assert result["pav_dbm"] == pytest.approx(-12.05, abs=1e-3)
+    assert result["bracket_db"] == pytest.approx(0.0625, abs=1e-6)
+
+
+def test_drift_is_the_change_across_the_window(tmp_path, capsys):
+    # VOUT rises by 10 mV over the last 200 cycles; the first and last 20 cycles sit 9 mV apart
+    for index, level in enumerate([-14, -13, -12]):
+        sense_point(tmp_path / f"sense_{index}", level, 0.85 + 0.1 * index, 0.85 + 0.1 * index + 0.03)
+    rf.sense(str(tmp_path))
+    result = figures(capsys)
+    assert result["settle_drift_mv"] == pytest.approx(9.0, abs=0.05)
