@@ -130,17 +130,20 @@ project that covers it. Rows marked "not built yet" stay in
      - Not fixed yet. The node capacitance must move to a low-spread source
        (larger rectifier devices or MOS capacitance) so that CM carries 30
        to 40%, or CM gets the plan's static trim.
-     - ``sense`` and ``function`` at the cap-corner crossings, not in CI
-       yet; listed in ``signoff/pending``
+     - Own rows function_cap_pairings and sensitivity_cap_pairings in
+       ``signoff/crossings.toml`` (0.942 V and -9.16 dBm at ff, 70 C, cap
+       high); listed in ``signoff/pending``
    * - F2
      - At the same pairing on 20 pF, VOUT settles at 0.936 V and never
        reaches 0.95 V, so a rising threshold at the top of its 50 mV budget
        never asserts PG. The start-up row runs untrimmed.
      - serious
-     - Not fixed yet; the fix of F1 must also leave the untrimmed settled
-       VOUT above 0.95 V with margin at every cap pairing.
-     - ``startup`` at the cap-corner crossings, not in CI yet; listed in
-       ``signoff/pending``
+     - Not fixed. PG rises at every pairing with the drawn core and CM
+       retuned (at 0.92 V of VOUT at ff, 70 C, cap high), but VOUT settles
+       near 0.94 V there, so a threshold at the top of its budget would
+       still not assert. It waits on the fix of F1.
+     - Own row startup_cap_pairings in ``signoff/crossings.toml`` (0.64 to
+       0.91 us at the four pairings, with the drawn core and CM retuned)
    * - F3
      - The weak-inversion stack spreads the limiter knee by about 0.35 V.
        At ff_hot it draws 12.7 uA at 1.4 V and 927 uA at 1.8 V, so at -4 dBm
