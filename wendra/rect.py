@@ -18,11 +18,7 @@ def rect(folder):
     emit("vout_at_peak_v", measure.interpolate(powers, rf.column(points, "vout"), where))
     emit("match_at_peak_pct", 100 * measure.interpolate(powers, rf.column(points, "match"), where))
     for point in points:
-        emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
-
-
-def tag(pav_dbm):
-    return f"m{-pav_dbm:g}dbm" if pav_dbm < 0 else f"{pav_dbm:g}dbm"
+        emit(f"pce_{rf.tag(point['pav_dbm'])}_pct", 100 * point["pce"])
 
 
 def main(argv):

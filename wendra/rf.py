@@ -85,7 +85,7 @@ def pce(folder):
     emit("peak_pav_dbm", where)
     emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
     for point in points:
-        emit(f"pce_{_tag(point['pav_dbm'])}_pct", 100 * point["pce"])
+        emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
     emit_drift(points)
     emit_stress(tables)
 
@@ -152,7 +152,7 @@ def startup(folder):
     emit("vout_at_pgood_v", measure.value_at(t, table["vout"], rise))
 
 
-def _tag(pav_dbm):
+def tag(pav_dbm):
     return f"m{-pav_dbm:g}dbm" if pav_dbm < 0 else f"{pav_dbm:g}dbm"
 
 

@@ -4,11 +4,11 @@ import sys
 import numpy as np
 
 from wendra import measure
+from wendra.rf import FREQUENCY
 from wendra.measure import MeasurementError, emit
 
 DATA_FILE = "step.dat"
 COLUMNS = ["time", "vout", "load"]
-FREQUENCY = 433e6
 BAND = 1e-3              # settling band about the settled VOUT
 TAIL = 0.4e-6            # the settled VOUT is the mean of the last TAIL before the next edge
 GUARD = 10e-9            # the tail stops this far ahead of an edge, clear of the ramp and one RF period
