@@ -19,7 +19,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit 13f7e9d on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 19.8 minutes of wall time on 8 cores (1,188 s for `make test`, three configurations in turn). The CI run of commit a93e7cb, which only adds two test cases, gave every figure equal in 19.3 minutes (1,158 s for `make test`). Every figure is from ngspice at transistor level with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml.
+The figures below come from the CI run of commit 13f7e9d on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 19.8 minutes of wall time on 8 cores (1,188 s for `make test`, three configurations in turn). The CI run of commit a93e7cb, which only adds two test cases, gave every figure equal in 19.3 minutes (1,158 s for `make test`), and so did the CI run of commit 91c5e40, the last before this README, in 20.9 minutes (1,252 s for `make test`). Every figure is from ngspice at transistor level with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml.
 
 The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF OPEN for wendra and crossings, and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). Both planted faults were caught.
 
