@@ -7,11 +7,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout
+.PHONY: bench test pytest signoff lock clean layout sweep
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
 	signoff sim signoff/wendra.toml function --corner tt
+
+# the model over power and load at the three locked corners, written to doc/sweep
+# Stale records would pass for new ones, so the run folders are removed first.
+sweep: $(VENV)/ready layout
+	@rm -rf build/sweep
+	@mkdir -p build/sweep
+	@date +%s > build/sweep/started
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/wendra.toml blocks --corner $$corner --out build/sweep/$$corner \
+			> build/sweep/$$corner.log 2>&1 & echo $$! > build/sweep/$$corner.pid; \
+	done; \
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		wait $$(cat build/sweep/$$corner.pid) || { \
+			tail -n 20 build/sweep/$$corner.log; \
+			echo "sweep: the block runs at $$corner failed, see build/sweep/$$corner.log" >&2; \
+			status=1; }; \
+	done; \
+	exit $$status
+	python3 -m wendra.sweep build/sweep doc/sweep
 
 # unit tests, then every sign-off configuration, whole
 test: pytest signoff
@@ -22,7 +42,7 @@ pytest: $(VENV)/ready
 # PYTHON PACKAGES
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy scipy scikit-rf pytest
+	$(VENV)/bin/pip install -q numpy scipy scikit-rf pytest matplotlib
 	touch $@
 
 signoff: $(VENV)/ready layout

@@ -132,3 +132,29 @@ def test_drift_is_the_change_across_the_window(tmp_path, capsys):
     rf.sense(str(tmp_path))
     result = figures(capsys)
     assert result["settle_drift_mv"] == pytest.approx(9.0, abs=0.05)
+
+
+# OXIDE RATING
+
+def test_rating_interpolates_where_the_worst_device_reaches_1v95(capsys):
+    rf.emit_rating([-6, -4, -2, 0], [1.5, 1.8, 2.1, 2.4])
+    result = figures(capsys)
+    assert result["rated_pav_dbm"] == pytest.approx(-3.0, abs=1e-9)
+    assert result["rated_by_sweep"] == 0
+
+
+def test_rating_takes_the_first_crossing_not_the_last(capsys):
+    rf.emit_rating([-6, -4, -2, 0], [1.5, 2.1, 1.8, 2.4])
+    assert figures(capsys)["rated_pav_dbm"] == pytest.approx(-4.5, abs=1e-9)
+
+
+def test_rating_within_the_whole_sweep_says_so(capsys):
+    rf.emit_rating([-6, -4, -2, 0], [1.0, 1.2, 1.4, 1.6])
+    result = figures(capsys)
+    assert result["rated_pav_dbm"] == 0
+    assert result["rated_by_sweep"] == 1
+
+
+def test_rating_over_at_the_bottom_fails():
+    with pytest.raises(MeasurementError):
+        rf.emit_rating([-6, -4, -2, 0], [2.0, 2.1, 2.2, 2.4])

@@ -14,6 +14,7 @@ AVERAGED_CYCLES = 200
 DRIFT_CYCLES = 20
 COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
 STRESS_COLUMNS = ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"]
+OXIDE_RATING_V = 1.95
 
 
 # ONE OPERATING POINT
@@ -54,7 +55,9 @@ def sweep(folder, pattern, names=COLUMNS):
         raise MeasurementError(f"no {pattern} in {folder}")
     tables = [measure.read_table(path, names) for path in paths]
     points = [point_of(table) for table in tables]
-    points.sort(key=lambda point: point["pav_dbm"])
+    order = np.argsort([point["pav_dbm"] for point in points], kind="stable")
+    points = [points[k] for k in order]
+    tables = [tables[k] for k in order]
     powers = [point["pav_dbm"] for point in points]
     if len(set(powers)) != len(powers):
         raise MeasurementError(f"{pattern} repeats an available power")
@@ -88,6 +91,7 @@ def pce(folder):
         emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
     emit_drift(points)
     emit_stress(tables)
+    emit_rating(powers, [max(device_stress(table).values()) for table in tables])
 
 
 def sense(folder):
@@ -166,6 +170,26 @@ def emit_stress(tables):
             worst[name] = max(worst.get(name, 0.0), value)
     for name in sorted(worst):
         emit(f"{name}_v", worst[name])
+
+
+def emit_rating(powers, worst):
+    """Highest available power below which every device stays within its oxide rating.
+
+    The largest terminal voltage of any device is interpolated between swept levels. When
+    no level reaches the rating, the top of the sweep is printed and rated_by_sweep is 1.
+    """
+    powers = np.asarray(powers, dtype=float)
+    worst = np.asarray(worst, dtype=float)
+    if worst[0] > OXIDE_RATING_V:
+        raise MeasurementError(f"a device exceeds {OXIDE_RATING_V} V at the bottom of the sweep")
+    over = np.nonzero(worst > OXIDE_RATING_V)[0]
+    if len(over) == 0:
+        emit("rated_pav_dbm", powers[-1])
+        emit("rated_by_sweep", 1)
+        return
+    k = int(over[0])
+    emit("rated_pav_dbm", float(np.interp(OXIDE_RATING_V, worst[k - 1:k + 1], powers[k - 1:k + 1])))
+    emit("rated_by_sweep", 0)
 
 
 def device_stress(table):
