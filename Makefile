@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout sweep
+.PHONY: bench test pytest signoff lock clean layout sweep curves
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
@@ -32,6 +32,22 @@ sweep: $(VENV)/ready layout
 	done; \
 	exit $$status
 	python3 -m wendra.sweep build/sweep doc/sweep
+
+# transistor curves of the datasheet, with the model and limiter from make sweep's block runs
+curves: $(VENV)/ready layout
+	@test -d build/sweep/tt || { echo "curves: run make sweep first" >&2; exit 1; }
+	@rm -rf build/curves
+	@mkdir -p build/curves
+	@git describe --always --dirty > build/curves/commit
+	@for corner in tt ss_cold ff_hot; do \
+		for load in 50k 100k; do \
+			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --samples 0 -j 1 \
+				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 || exit 1; \
+		done; \
+		signoff sim signoff/wendra.toml startup --corner $$corner --samples 0 -j 1 \
+			--out build/curves/startup_$$corner > build/curves/startup_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) doc/curves.py --runs build/curves --blocks 'build/sweep/{corner}'
 
 # unit tests, then every sign-off configuration, whole
 test: pytest signoff
