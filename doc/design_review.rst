@@ -9,7 +9,8 @@ most of the node capacitance, a 2.4 MOhm bottom resistor with a speed-up
 capacitor in the limiter) were reviewed in the same way, with simulations of
 a reconstruction of the changed plan (rows F1 to F4). The first landing
 was then read as a review (rows W1 to W6), and the plan's static trim of the
-match was reviewed by hand before design work (rows T1 to T5). Each finding
+match was reviewed by hand before design work (rows T1 to T5). The model's
+first runs at the locked corners were read the same way (row M1). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -88,9 +89,12 @@ project that covers it. Rows marked "not built yet" stay in
      - The model would leave out the limiter and monitor current and read
        1.5 to 4 points high.
      - moderate
-     - The model adds the aux current versus VOUT.
-     - Storage energy term in ``tests/test_measure.py`` (a known sink lowers
-       PCE by exactly I V / P); the model is not built yet
+     - The model adds the limiter's and monitor's current versus VOUT from
+       a DC sweep of the two blocks at its corner (``benches/model_aux.spice``).
+     - ``model`` bench (pce_error_pts, row model_agreement, at every locked
+       corner); ``tests/test_model.py`` (an ideal rectifier whose PCE is set
+       by the aux current alone, with and without its limiter); storage
+       energy term in ``tests/test_measure.py``
    * - R10
      - The CPU budget left out the second load of the ratio row and the
        planted faults.
@@ -238,9 +242,13 @@ project that covers it. Rows marked "not built yet" stay in
      - The model had no trim bank and would miss by about 13 points at
        ff_hot.
      - serious
-     - The model is not built yet. It must hold the bank at the bench's
+     - The trim is not built, so the model's match is the coil with its
+       loss, the pads and CM, each taken from an AC run at the corner
+       (``benches/model_match.spice``). It must hold the bank at the bench's
        code once the trim exists.
-     - ``model`` bench, not built yet; listed in ``signoff/pending``
+     - ``model`` bench (pce_error_pts, row model_agreement, at every locked
+       corner); ``tests/test_model.py`` (match efficiency of a resistive
+       input from the coil's Q)
    * - T4
      - PCE would carry the bank's loss, 9 to 11% at the tt peak.
      - serious
@@ -255,3 +263,15 @@ project that covers it. Rows marked "not built yet" stay in
      - The attempts used thick-oxide native switches or biased open nodes
        near VOUT/2. The trim is not built.
      - Not covered; listed in ``signoff/pending``
+   * - M1
+     - The model reads a dynamic range of 3.15 at ff_hot (50 kOhm, limiter
+       disconnected), against at least 4. At the crossover of the drive both
+       RF nodes are low while both PMOS gates sit below VOUT, so both PMOS
+       conduct from VOUT into the nodes, most at ff, 70 C.
+     - serious
+     - None that holds the other rows. Three attempts on the schematic core
+       (MP 39/0.5, CP 15 x 15 um, MP 24/0.5) are recorded in the design
+       notes; the last reaches 4.65 but lowers the output at ss_cold to
+       0.951 V. A larger CM at ff_hot alone needs the static trim.
+     - ``model`` bench (dr_50k, row dynamic_range); listed in
+       ``signoff/pending``

@@ -61,6 +61,29 @@ Failures met while designing, each with its cause and fix.
 - **The pce bench's 19 points per run set the CI time**, eleven runs of it with the mismatch samples. It now runs every other dB from -18 to 0 dBm and then the two levels beside the best of them, 12 points, and the peak at tt is unchanged (66.91% at -16 dBm).
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
 
+## Model
+
+The model describes the core at each corner by tables on a grid of VOUT (5 mV to 2.1 V, 19 rails) and drive excess (pin amplitude less VOUT, 0 to 2.6 V, 16 levels), taken from one block run of the extracted core per rail (`benches/model_core.spice`). Each rail is one transient in which the drive steps through its 16 levels, which costs about 18 s of one core against 35 s for a fresh run per level. The staircase leaves the figures within 0.4% of fresh 0.6 us runs (output current and pin power at 1.2 V, tt).
+
+- **Interpolating the output current directly was steep near the 1 V point**, where 0.05 V of excess moves the current by 15 to 25 uA at tt. The model carries the current as forward charge through a resistance and reverse charge through a conductance, each times a closed-form cycle mean of the drive's excess or deficit, so the tables it interpolates are smooth. Dropping one rail or one level of the grid and interpolating across the gap moved the current and pin power by under 1% above 0.75 V and by up to 10% at 0.45 V, so the low rails are set 0.05 V apart.
+- **The first cut started its power sweep at -30 dBm and failed there**, because VOUT stays under the lowest rail below about -23 dBm. The grid now starts at 5 mV, the dynamic-range sweep at -25 dBm, and a point under the grid is a failure of its own kind that the sweep records and that the range search steps over until the first point solves.
+- **Extraction failed on a grid with 0.8 V twice**, because ngspice interpolated the staircase's level to 0.7999999999 V at one rail. The records round VOUT and excess to the microvolt, well below the deck's millivolt levels.
+- **The simple ripple formula, load current over twice the RF frequency and the storage, read 0.29 mV against 0.49 mV on the transistors at tt.** The model now adds the reverse leak's charge, which flows while the pins are below VOUT, and lets the load discharge only outside the conduction windows (0.45 mV).
+- **The split of the pin power into forward, reverse and the rest is a model estimate.** At ff_hot above -12 dBm the rest turns negative, because the two paths' simple shape overstates the reverse loss. Only the sum enters PCE, and it equals the block run's pin power at every grid point.
+
+### Dynamic range at ff_hot
+
+The model reads the dynamic range at 50 kOhm with the limiter disconnected at 6.2 at tt and 22.8 at ss_cold, and at 3.15 at ff_hot (-16.48 to -11.50 dBm, `signoff sim` of the model bench at commit 4ff9d39 with the model in the work tree, 2026-12-24). PCE falls from its peak of 64.9% at -14.6 dBm to 43.8% at -10 dBm there. The model's loss split puts most of the fall in the reverse path: the PMOS gates sit a coupled fraction of A/pi below VOUT at the crossover of the drive, where both RF nodes are low, so both PMOS conduct from VOUT into the nodes. The effective reverse conductance at ff_hot rises from 8 uS at 0.44 V to 63 uS at 0.82 V. Three attempts were made on the schematic core, each compared with the same CM retuned on the model for the best of VOUT at ss_cold and ff_hot at -10 dBm (model bench with `--schematic`, 2026-12-24):
+
+| Attempt | Dynamic range at ff_hot | Peak PCE ss_cold / ff_hot | VOUT at -10 dBm, ss_cold / ff_hot (model) |
+|---|---|---|---|
+| schematic core as drawn, CM x 1.08 | 3.22 | 63.0 / 64.9% | 0.997 / 0.986 V |
+| 1. MP1/MP2 39/0.5 (longer, and wider by the on-current lost) | 3.57 | 58.3 / 64.5% | 1.002 / 1.046 V |
+| 2. CP3/CP4 15 x 15 um (a smaller coupled gate swing) | 3.23 | 63.1 / 65.1% | 0.996 / 0.984 V |
+| 3. MP1/MP2 24/0.5 (longer at the same width) | 4.65 | 60.2 / 61.8% | 0.989 / 1.019 V |
+
+Attempt 3 reaches the row at ff_hot but loses the function row's margin. On the transistors with CM at 12 x 12 um the function bench read 0.951 V at ss_cold and 1.055 V at ff_hot, and the sense bench -9.48 dBm at ss_cold and -10.35 dBm at ff_hot (`signoff sim --schematic`), and no single CM lifts both corners above about 1.0 V, where the drawn core now holds 1.020 V at both. Retuning CM alone does not serve either: the model needs 15% more CM for a range of 4.1 at ff_hot, which leaves 0.70 V at ss_cold. A larger CM at ff_hot alone is what the static trim would give, and the trim is not built. The row stays unmet at ff_hot.
+
 ## Where the design leaves the plan
 
 - **Limiter bottom resistor.** The plan keeps it near 100 kOhm for loop margin. At 100 to 160 kOhm the stack drew 1 to 2 uA at 1.2 V at tt, so it is 2.4 MOhm, and a 0.2 pF MIM from VOUT to the clamp gate restores the loop (at least 89.5 deg of phase margin on 20 and 100 pF).

@@ -1,0 +1,118 @@
+# WENDRA datasheet
+
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) completes the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The rectifier core is drawn (57.3 x 28.1 um), and every figure of the whole macro below simulates its capacitance extraction with the other blocks as schematics.
+
+## Block diagram
+
+```
+ antenna, 50 Ohm balanced                  WENDRA macro
+      +---[ coil, Q 30 ]---o RFP ---+--------------+---------------+
+      |     (outside)               |              |  wendra_rect  |
+    ( ~ )                      wendra_match        |  MN1 MN2      +--+------------------o VOUT
+      |                          CM (MIM)          |  MP1 MP2      |  |
+      +--------------------o RFN ---+--------------+  CP3 CP4      |  +-- wendra_limiter
+                                                   |  RFB1 RFB2    |  |
+                                                   +---------------+  +-- wendra_pgdiv --TAP--+
+                                                                              ^ PGB           |
+                                                             VREF o---- wendra_pgcomp --------+--o PG
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFP, RFN | analog in | balanced RF input, each pin through half of the outside coil to the antenna |
+| VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load |
+| VREF | analog in | 0.45 V reference of the power-good monitor, from the chip |
+| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT |
+| VSS | ground | ground of every block |
+
+The static trim of the match (TRIM0 to TRIM2) is not built, so the macro has no trim ports and no code is found at test. CM is a fixed MIM of 11.75 x 11.75 um.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Frequency | 433 MHz |
+| Source | 50 Ohm balanced, floating |
+| Outside coil | 335 nH in series, split between the pins, Q 30 at 433 MHz |
+| Pads and route | 100 fF from each RF pin to VSS |
+| Load | 30 to 300 kOhm (specified at 50 and 100 kOhm) |
+| Storage | 100 pF (20 pF for the start-up figure) |
+| Output rail | 1.0 to 1.8 V |
+| Temperature | 0 to 70 C |
+| VREF | 0.45 V, present before VOUT passes 0.85 V or rising within 5 us of it |
+
+Available power is the source's available power. PCE is the load's power over the power into the two RF pins, so it leaves out the match loss, which the match efficiency (pin power over available power) gives apart.
+
+## Electrical characteristics
+
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro are from the CI run of commit 13f7e9d, which the circuit has not changed since. The model's figures are from `signoff sim signoff/wendra.toml model` at commit ae09cc9 at each corner, and the 100 kOhm figures from `make curves` (doc/datasheet/runs.md).
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.09 | -10.16 | dBm | extracted core |
+| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.020 | 1.218 | | V | extracted core |
+| PCE | -10 dBm, 50 kOhm | 42.8 | 53.2 | 62.8 | % | extracted core |
+| Match efficiency | -10 dBm, 50 kOhm | 34.8 | 55.3 | 55.3 | % | extracted core |
+| Peak PCE | 50 kOhm | 62.8 | 66.9 | 66.9 | % | extracted core |
+| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 66.6 | | 67.1 | % | extracted core |
+| Peak PCE | 100 kOhm | 56.6 | 61.5 | 61.5 | % | extracted core |
+| Available power of peak PCE | 50 kOhm | -16 | -16 | -10 | dBm | extracted core |
+| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 3.15 | 6.21 | 22.8 | | model |
+| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.68 | 0.68 | 1.85 | points | model and extracted core |
+| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.23 | 0.45 | 0.48 | mV | model |
+| Ripple on VOUT | as above | 0.34 | 0.49 | 0.55 | mV | extracted core |
+| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.679 | 1.731 | 1.760 | V | extracted core |
+| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.511 | 0.511 | 0.636 | us | extracted core |
+| Idle current | limiter and monitor at 1.2 V, no RF | | 0.837 | | uA | schematic |
+| Limiter knee | VOUT where the limiter takes 0.9 uA | 1.261 | 1.370 | 1.450 | V | schematic |
+| Limiter current | VOUT = 1.95 V | 916 | 1136 | 1285 | uA | schematic |
+| PG rising threshold | | 0.8993 | 0.8993 | 0.9004 | V | schematic |
+| PG rising threshold, mismatch | tt, 8 seeds | 0.8911 | | 0.9080 | V | schematic |
+| PG hysteresis | | 0.1000 | 0.1014 | 0.1031 | V | schematic |
+| Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.4 | deg | schematic |
+| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 17.7 | | 25.3 | ns | extracted core |
+
+The sensitivity row of the specification is met at every corner, but with 0.16 dB to spare at ff_hot and 0.22 dB at ss_cold. The dynamic range misses its limit of 4 at ff_hot (see the limitations).
+
+## Curves
+
+PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines:
+
+![PCE and VOUT](datasheet/pce.png)
+
+Start-up of VOUT and PG from zero at -10 dBm into 50 kOhm on 20 pF:
+
+![start-up](datasheet/startup.png)
+
+The limiter's current against VOUT, from the model's block runs:
+
+![limiter](datasheet/limiter.png)
+
+The model over the whole sweep (-25 to +5 dBm, 30 to 300 kOhm, limiter connected) is in sweep/, with its PCE and VOUT plots and the power at which the limiter starts to clamp. The drawn core:
+
+![core layout](wendra_rect_layout.png)
+
+The match efficiency against trim code is not given, because the trim is not built.
+
+## Absolute maximum ratings
+
+The PMOS of the rectifier see the largest gate-to-drain voltage. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9).
+
+| Load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 50 kOhm | -10.62 dBm | -8.72 dBm | -8.98 dBm |
+| 100 kOhm | -11.71 dBm | -9.59 dBm | -9.69 dBm |
+
+Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (2.06 V at -10 dBm into 50 kOhm at tt, and up to 3.07 V at 0 dBm into 100 kOhm at ss_cold). The NMOS cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
+
+## Known limitations
+
+- The PMOS gate-to-drain voltage exceeds the 1.8 V oxide's 1.95 V rating above the powers in the table above. It follows from coupling the full swing of the opposite pin onto each gate, which is what the self-biased rectifier does.
+- The dynamic range at ff_hot is 3.15 against 4. At the crossover of the drive both RF pins are low while both PMOS gates sit below VOUT, so both PMOS conduct from VOUT back into the pins, most at ff and 70 C. A longer PMOS reaches the range but costs the output at ss_cold, and the per-corner trim of CM that would serve both is not built.
+- With CM fixed, the match serves the capacitor corners only in the middle: at ff, 70 C with capacitors high the output at -10 dBm is 0.942 V and the sensitivity -9.16 dBm.
+- The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. At ff_hot the limiter takes 0.9 uA at 1.26 V, so the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load there without a few percent of its current going to the limiter.
+- With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
+- At fs, 0 C with low resistance PG pulses high with VREF at 0 while VOUT climbs, and drops near 1.76 V on a slow ramp to 1.95 V; at fs, 70 C it pulses high at 0.61 to 0.64 V with VREF at 0.
+- The limiter and the monitor take up to 1.61 uA at 1.0 V at 70 C (sf and ff with low resistance), over the 1.5 uA that the specification allows at 1.2 V at tt.
