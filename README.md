@@ -1,6 +1,6 @@
 # WENDRA
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, a MIM shunt on chip), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are still simulated from their schematics.
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, a MIM shunt on chip), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are simulated from their schematics. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ![wendra_rect layout](doc/wendra_rect_layout.png)
 
@@ -95,7 +95,14 @@ Two commands, from the project's root:
 | `make bench` | runs the function bench (whole macro, -10 dBm into 50 kOhm on 100 pF) at typical and prints its figures |
 | `make test` | runs the pytest cases, then `signoff run` whole on each configuration in signoff/ |
 
-Both make their own Python venv in build/venv (numpy, scipy, scikit-rf and pytest) on first use, and both build the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
+Both make their own Python venv in build/venv (numpy, scipy, scikit-rf, pytest, and matplotlib for the plots) on first use, and both build the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
+
+Two longer targets are not part of CI, and their results are committed:
+
+| Command | What it does |
+|---|---|
+| `make sweep` | runs the model's block simulations at tt, ss_cold and ff_hot, then the model from -25 to +5 dBm into 30 to 300 kOhm, and writes doc/sweep (about 5 minutes on three cores) |
+| `make curves` | runs the pce bench at 50 and 100 kOhm and the start-up bench at the three corners, and draws the datasheet's curves into doc/datasheet from them and from `make sweep`'s block runs (about 35 minutes of one core) |
 
 The project needs `signoff`, the sign-off tool installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints its verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make test` accepts it. SIGNOFF FAIL or ERROR fails `make test`.
 
@@ -105,8 +112,8 @@ The project needs `signoff`, the sign-off tool installed on this machine, and th
 |---|---|
 | spice/ | one hand-written subcircuit per block, and wendra.spice, the macro |
 | layout/ | the Magic Tcl script that draws wendra_rect, and the generator of doc/wendra_rect_layout.png |
-| benches/ | ngspice testbenches, one per figure, and board.spice (antenna, coil, pads, storage and load) |
-| wendra/ | the measurements that turn simulator output into figures |
+| benches/ | ngspice testbenches, one per figure, the model's block decks (model_*.spice), and board.spice (antenna, coil, pads, storage and load) |
+| wendra/ | the measurements that turn simulator output into figures, the model (model.py), its block runs (extract.py), its bench (model_bench.py) and its sweep (sweep.py) |
 | tests/ | pytest cases; tests/cases holds the inputs that the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes, the layout plot |
+| doc/ | datasheet, design review, design notes, the layout plot, the model's sweep (doc/sweep) and the datasheet's curves (doc/datasheet, from doc/curves.py) |

@@ -98,7 +98,7 @@ The match efficiency against trim code is not given, because the trim is not bui
 
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9).
+The PMOS of the rectifier see the largest gate-to-drain voltage. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9, whose work tree held documentation changes only).
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
