@@ -19,9 +19,11 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit 13f7e9d on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 19.8 minutes of wall time on 8 cores (1,188 s for `make test`, three configurations in turn). The CI run of commit a93e7cb, which only adds two test cases, gave every figure equal in 19.3 minutes (1,158 s for `make test`), and so did the CI run of commit 91c5e40, the last before this README, in 20.9 minutes (1,252 s for `make test`). Every figure is from ngspice at transistor level with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml.
+The figures below come from the CI run of commit b2ae7cd on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 24.8 minutes of wall time on 8 cores (1,487 s for `make test`, three configurations in turn). The commit after it changes only this README. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF OPEN for wendra and crossings, and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). Both planted faults were caught.
+The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF OPEN for wendra and crossings, and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). All three planted faults were caught: the long divider segment by pg_hysteresis, the gate coupling capacitors on the same-side RF node by model_agreement, and the MP2 gate stub on the GP1 track by LVS.
+
+`signoff run signoff/wendra.toml --release` was run once on the same commit, outside CI, on 2026-12-24. Its verdict was SIGNOFF FAIL, held by one item: the dynamic_range row at ff_hot (3.149 against at least 4), which stands in `signoff/pending` and which a release does not accept unless the row is marked out of reach. Every other row, and both planted faults of the configuration, passed.
 
 | Row | Limit | Worst | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -31,7 +33,7 @@ The rows are copied from the run's build/signoff/wendra/spec/table.md, build/sig
 | Peak PCE at 50 kOhm on 100 pF, whole macro, extracted core | at least 40 % | 62.8 % | ss_cold | 62.8 to 66.91 % | met | extracted core, other blocks schematic |
 | Peak PCE at 50 kOhm, whole macro, fixed-seed mismatch at typical | at least 40 % | 66.61 % | tt sample 1 | 66.61 to 67.11 % | met | extracted core, other blocks schematic |
 | PCE over the peer's at 6 dB above the peer's peak-PCE power, rectifiers without limiter, schematic, typical | at least 1.3 | 1.847 | tt rload=50k | 1.847 to 2.114 | met | extracted core against the schematic peer |
-| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 |  |  |  | not measured | model (not built) |
+| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 | 3.149 | ff_hot | 3.149 to 22.78 | missed (pending) | model |
 | Highest output at 0 dBm into 100 kOhm on 100 pF, from zero, transistors | at most 1.95 V | 1.76 V | ss_cold | 1.679 to 1.76 V | met | extracted core, other blocks schematic |
 | Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, transistors | at most 3 us | 0.6363 us | ss_cold | 0.5109 to 0.6363 us | met | extracted core, other blocks schematic |
 | Limiter plus monitor current at 1.2 V with no RF, transistors, typical | at most 1.5 uA | 0.83679 uA | tt | 0.83679 uA | met | schematic |
@@ -39,9 +41,9 @@ The rows are copied from the run's build/signoff/wendra/spec/table.md, build/sig
 | Power-good rising threshold, fixed-seed mismatch at typical | at least 0.85, at most 0.95 V | 0.8911 V | tt sample 1 | 0.8911 to 0.908 V | met | schematic |
 | Power-good hysteresis on VOUT, transistors | at least 0.07, at most 0.13 V | 0.1031 V | ss_cold | 0.1 to 0.1031 V | met | schematic |
 | Phase margin of the limiter's shunt loop while clamping, transistors | at least 45 deg | 89.52 deg | ff_hot cstore=100p | 89.52 to 94.37 deg | met | schematic |
-| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts |  |  |  | not measured | model (not built) |
+| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts | 1.847 pts | ss_cold | 0.6751 to 1.847 pts | met | model against extracted core, other blocks schematic |
 | Available power for 1 V across 50 kOhm at typical | at most -13 dBm | -12.09 dBm | tt | -12.09 dBm | missed (stretch) | extracted core, other blocks schematic |
-| Dynamic range at 50 kOhm on the model at typical | at least 6 |  |  |  | not measured (stretch) | model (not built) |
+| Dynamic range at 50 kOhm on the model at typical | at least 6 | 6.209 | tt | 6.209 | met (stretch) | model |
 | PG stays low while VOUT sits at 0.85 V and VREF rises after it within 5 us (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
 | PG stays high from its rise up to 1.95 V and back down to the falling threshold, slow ramp with VREF present (1 = held) | at least 1 | 1 | tt | 1 | met | schematic |
 | PG never rises over a slow ramp of VOUT to 1.95 V and back with VREF at 0 (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
@@ -61,7 +63,7 @@ The rows are copied from the run's build/signoff/wendra/spec/table.md, build/sig
 | PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance | at least 1 | 0 | fs_hot_rlow | 0 | missed | schematic |
 | Peak PCE at 50 kOhm of the drawn rectifier core alone, behind the board and a bench-side shunt capacitance | at least 40 % | 63.56 % | ss_cold | 63.56 to 69.13 % | met | extracted core |
 
-Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the model rows (dynamic range and model agreement), the static trim of the match, the cap-corner pairing at ff, 70 C, cap high, three power-good cases at the fs corners, the oxide overstress of the rectifier's PMOS, the limiter's knee at ff_hot, the monitor's current at hot corners, the circuit fault that must move the model, and the datasheet. The match is not trimmed, so there is no trim code.
+Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints: the dynamic range at ff_hot (3.15 against 4, three attempts recorded in doc/design_notes.md), the static trim of the match (so there is no trim code), the cap-corner pairing at ff, 70 C, cap high, three power-good cases at the fs corners, the oxide overstress of the rectifier's PMOS, the limiter's knee at ff_hot, the monitor's current at hot corners, and the monitor with VREF stuck part-way.
 
 Further figures of the same run:
 
@@ -85,6 +87,13 @@ Further figures of the same run:
 | Load step 100 to 50 kOhm while clamping: VOUT before and after (V) | 1.732, 1.7235 | 1.761, 1.7515 | 1.679, 1.670 |
 | Load step: undershoot, and overshoot on the way back (mV) | 0.26, 0.33 | 0.54, 0.58 | 0.03, 0.09 |
 | Drawn core alone, peak PCE behind an ideal shunt (%) | 69.13 | 63.56 | 69.02 |
+| Model: PCE at -10 dBm into 50 kOhm, against the transistors' (%) | 52.56, 53.24 | 60.95, 62.8 | 43.79, 42.79 |
+| Model: VOUT at -10 dBm into 50 kOhm, against the transistors' (V) | 1.225, 1.218 | 1.049, 1.02 | 0.973, 1.02 |
+| Model: match efficiency at -10 dBm (%) | 57.13 | 36.12 | 43.24 |
+| Model: ripple on 100 pF at -10 dBm, against the transistors' (mV peak to peak) | 0.451, 0.487 | 0.231, 0.336 | 0.475, 0.547 |
+| Model: band of 0.8 of peak PCE, 50 kOhm, limiter disconnected (dBm) | -18.11 to -10.18 | -17.41 to -3.84 | -16.48 to -11.50 |
+| Model: forward resistance and reverse conductance at -10 dBm (Ohm, uS) | 1077, 63.5 | 2070, 23.5 | 1042, 102.3 |
+| Highest available power with every device within 1.95 V, pce bench, 50 kOhm (dBm) | -10.62 | -8.72 | -8.98 |
 
 ## Use
 
