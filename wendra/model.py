@@ -251,7 +251,7 @@ class Macro:
         with np.errstate(invalid="ignore"):
             power = pin_power(vout, self.amplitude, self.current, ohms, siemens, rest)
             admittance = 2 * power / self.amplitude**2 + 1j * susceptance
-            self.gain = 1 / np.abs(match.k0 + match.k1 * admittance)
+            self.gain = match.pin_amplitude(1.0, admittance)
         self.gain[~np.isfinite(self.gain)] = 0.0
 
     def solve(self, pav_dbm, rload, limiter=True, cstore=100e-12):

@@ -90,8 +90,8 @@ def pce(folder):
     for point in points:
         emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
     emit_drift(points)
-    emit_stress(tables)
-    emit_rating(powers, [max(device_stress(table).values()) for table in tables])
+    stresses = emit_stress(tables)
+    emit_rating(powers, [max(stress.values()) for stress in stresses])
 
 
 def sense(folder):
@@ -163,13 +163,16 @@ def tag(pav_dbm):
 # DEVICE STRESS
 
 def emit_stress(tables):
-    """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices and the clamp over the given records."""
+    """Largest |VGS|, |VGD| and |VDS| of the rectifier's devices and the clamp over the given
+    records; returns each record's figures."""
+    stresses = [device_stress(table) for table in tables]
     worst = {}
-    for table in tables:
-        for name, value in device_stress(table).items():
+    for stress in stresses:
+        for name, value in stress.items():
             worst[name] = max(worst.get(name, 0.0), value)
     for name in sorted(worst):
         emit(f"{name}_v", worst[name])
+    return stresses
 
 
 def emit_rating(powers, worst):
