@@ -1,4 +1,4 @@
-WENDRA model: rectifier core on a stiff balanced sine with VOUT held, a row of drive levels a run
+WENDRA model: rectifier core and on-chip shunt on a stiff balanced sine with VOUT held, a row of drive levels a run
 .include benches/board.spice
 
 .param vo=0.1
@@ -19,6 +19,8 @@ XPAD SP SN 0 wendra_pads
 VIP SP RFP 0
 VIN SN RFN 0
 XDUT RFP RFN VOUT 0 wendra_rect
+* The match's shunt is mostly MOS capacitance that follows the drive, so it runs with the core.
+XMATCH RFP RFN 0 wendra_match
 VOUT VOUT 0 {vo}
 
 .control

@@ -10,7 +10,7 @@ XANTS CPS CNS 0 wendra_antenna pav_dbm={pav_dbm}
 VIPS CPS RFPS 0
 VINS CNS RFNS 0
 XPADS RFPS RFNS 0 wendra_pads
-XMATS RFPS RFNS wendra_match
+XMATS RFPS RFNS 0 wendra_match
 XSB RFPS RFNS VOUTS 0 wendra_rect
 XLOADS VOUTS 0 wendra_load cstore={cstore} rload={rload}
 
@@ -19,7 +19,7 @@ XANTF CPF CNF 0 wendra_antenna pav_dbm={pav_dbm}
 VIPF CPF RFPF 0
 VINF CNF RFNF 0
 XPADF RFPF RFNF 0 wendra_pads
-XMATF RFPF RFNF wendra_match
+XMATF RFPF RFNF 0 wendra_match
 XFX RFPF RFNF VOUTF 0 wendra_fx
 XLOADF VOUTF 0 wendra_load cstore={cstore} rload={rload}
 

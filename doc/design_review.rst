@@ -10,7 +10,11 @@ capacitor in the limiter) were reviewed in the same way, with simulations of
 a reconstruction of the changed plan (rows F1 to F4). The first landing
 was then read as a review (rows W1 to W6), and the plan's static trim of the
 match was reviewed by hand before design work (rows T1 to T5). The model's
-first runs at the locked corners were read the same way (row M1). Each finding
+first runs at the locked corners were read the same way (row M1). The move of
+the node capacitance into an antiparallel MOS pair, in place of the trim, was
+reviewed by a reviewer with the specification and the changed plan, who
+simulated a copy with the lvt pair (rows N1 to N4). The native pair that was
+built came out of N4 and of the model's first run with the lvt pair (N5). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -272,6 +276,49 @@ project that covers it. Rows marked "not built yet" stay in
      - None that holds the other rows. Three attempts on the schematic core
        (MP 39/0.5, CP 15 x 15 um, MP 24/0.5) are recorded in the design
        notes; the last reaches 4.65 but lowers the output at ss_cold to
-       0.951 V. A larger CM at ff_hot alone needs the static trim.
-     - ``model`` bench (dr_50k, row dynamic_range); listed in
-       ``signoff/pending``
+       0.951 V. The native MOS pair of wendra_match (row N5) moves the
+       node against the MIM's spread and brings the range to 4.58.
+     - ``model`` bench (dr_50k, row dynamic_range)
+   * - N1
+     - The model bench stops on the new match's ports, and once they are
+       mended it reads the pair from a 0 V AC point, where it is depleted:
+       12.1 points of PCE error at tt and 15.0 at ff_hot.
+     - serious
+     - The match's shunt runs with the core in ``benches/model_core.spice``,
+       so the core's admittance holds the pair at every drive and VOUT, and
+       the match record keeps the coil and the pads.
+     - ``model`` bench (rows model_agreement and dynamic_range at every
+       locked corner); ``tests/test_model.py``
+   * - N2
+     - The pair's junction areas were 12.8 um2 a device against about 28 um2
+       for sixteen drawn 5 um fingers. With the larger areas ff, 70 C, cap
+       high falls from 1.067 V to 1.044 V at -10 dBm.
+     - moderate
+     - Source and drain areas and perimeters from 0.33 um stripes, and CM
+       retuned with them.
+     - ``function`` and ``sense`` at the cap pairings (rows
+       function_cap_pairings, sensitivity_cap_pairings)
+   * - N3
+     - The pair's oxide sees the whole differential swing, the VGD of MN1/MN2,
+       2.18 V at the ss_cold clamp, with eleven times the thin-oxide area of
+       MN1/MN2.
+     - serious
+     - The pair is the native nfet_03v3_nvt with its 3.3 V oxide. MN1/MN2 at
+       2.18 V join the overstress row.
+     - ``clamp`` stress figures (mn_vgd_max); listed in ``signoff/pending``
+   * - N4
+     - With the lvt pair, sense at ss, 0 C, cap low reads -10.42 dBm on a
+       slope of 0.9 V/dB, where the pair starts to invert. Mismatch was not
+       run.
+     - moderate
+     - The native pair is inverted at small swing, so its capacitance is
+       present at the bottom of the range.
+     - ``sense`` at ss_cold_clow (row sensitivity_cap_pairings)
+   * - N5
+     - With the lvt pair the model's dynamic range falls to 3.17 at tt and
+       2.52 at ff_hot, because the node is small at low drive.
+     - serious
+     - The native pair (design notes, Rectifier and match): 6.56 at tt and
+       4.58 at ff_hot.
+     - ``model`` bench (dr_50k, rows dynamic_range and
+       dynamic_range_stretch)

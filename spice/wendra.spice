@@ -1,7 +1,7 @@
 * WENDRA macro
 
 .subckt wendra RFP RFN VOUT VREF PG VSS
-XMATCH RFP RFN wendra_match
+XMATCH RFP RFN VSS wendra_match
 XRECT RFP RFN VOUT VSS wendra_rect
 XLIM VOUT VSS wendra_limiter
 XDIV VOUT PGB TAP VSS wendra_pgdiv

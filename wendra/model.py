@@ -18,7 +18,7 @@ EXCESS_STEP = 0.002
 RECTIFIER_RECORD = "rectifier.dat"
 RECTIFIER_NAMES = ["vout", "excess", "forward_ohms", "reverse_siemens", "rest_watts", "susceptance"]
 MATCH_RECORD = "match.dat"
-MATCH_NAMES = ["zsource_re", "zsource_im", "ypads_re", "ypads_im", "yshunt_re", "yshunt_im"]
+MATCH_NAMES = ["zsource_re", "zsource_im", "ypads_re", "ypads_im"]
 AUX_RECORD = "aux.dat"
 AUX_NAMES = ["vout", "i_limiter", "i_monitor"]
 
@@ -167,20 +167,21 @@ def pin_power(vout, amplitude, current, ohms, siemens, rest):
 # MATCH
 
 class Match:
-    """Source, coil with its loss, pads and fixed shunt as a scikit-rf two-port."""
+    """Source, coil with its loss and pads as a scikit-rf two-port.
+
+    The on-chip shunt is not part of it: its MOS capacitance follows the drive, so it is
+    simulated with the core and sits in the core's admittance."""
 
     def __init__(self, table):
         if len(table) != 1:
             raise MeasurementError("the match record must hold one row")
         z_source = complex(table[0, 0], table[0, 1])
         y_pads = complex(table[0, 2], table[0, 3])
-        y_shunt = complex(table[0, 4], table[0, 5])
         self.coil_henry = z_source.imag / OMEGA
         self.coil_ohms = z_source.real - SOURCE_OHMS
         self.pads_farad = y_pads.imag / OMEGA
-        self.shunt_farad = y_shunt.imag / OMEGA
-        self.shunt_siemens = y_pads.real + y_shunt.real
-        if not (self.coil_henry > 0 and self.coil_ohms >= 0 and self.pads_farad >= 0 and self.shunt_farad > 0):
+        self.pads_siemens = y_pads.real
+        if not (self.coil_henry > 0 and self.coil_ohms >= 0 and self.pads_farad > 0 and self.pads_siemens >= 0):
             raise MeasurementError("the match record does not describe a series coil and a shunt capacitance")
 
         frequency = skrf.Frequency(rf.FREQUENCY, rf.FREQUENCY, 1, unit="Hz")
@@ -188,9 +189,9 @@ class Match:
         network = media.inductor(self.coil_henry)
         if self.coil_ohms > 0:
             network = network ** media.resistor(self.coil_ohms)
-        network = network ** media.shunt_capacitor(self.pads_farad + self.shunt_farad)
-        if self.shunt_siemens > 0:
-            network = network ** media.shunt_resistor(1 / self.shunt_siemens)
+        network = network ** media.shunt_capacitor(self.pads_farad)
+        if self.pads_siemens > 0:
+            network = network ** media.shunt_resistor(1 / self.pads_siemens)
         self.network = network
         (a, b), (c, d) = network.a[0]
         # V2 = E / (k0 + k1 Y), for a source of EMF E behind SOURCE_OHMS and a load Y at the pins

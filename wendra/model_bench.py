@@ -47,7 +47,6 @@ def emit_parameters(macro, point):
     emit("coil_nh", 1e9 * match.coil_henry)
     emit("coil_q", match.coil_q)
     emit("pads_ff", 1e15 * match.pads_farad)
-    emit("shunt_ff", 1e15 * match.shunt_farad)
     emit("forward_ohms", point["forward_ohms"])
     emit("reverse_us", 1e6 * point["reverse_siemens"])
     emit("input_kohm", 1e-3 * point["input_ohms"])
@@ -96,7 +95,6 @@ def parameters():
     emit("coil_nh", 1e9 * macro.match.coil_henry)
     emit("coil_q", macro.match.coil_q)
     emit("pads_ff", 1e15 * macro.match.pads_farad)
-    emit("shunt_ff", 1e15 * macro.match.shunt_farad)
     emit("limiter_1v2_ua", 1e6 * float(macro.aux.current(1.2) - macro.aux.current(1.2, limiter=False)))
     emit("monitor_1v2_ua", 1e6 * float(macro.aux.current(1.2, limiter=False)))
 

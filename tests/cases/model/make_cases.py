@@ -25,8 +25,9 @@ def rectifier(folder, siemens):
 
 
 def match(folder, coil_ohms, shunt):
-    row = [50.0 + coil_ohms, OMEGA * COIL, 0.0, 0.0, 0.0, OMEGA * shunt]
-    write(folder / "match.dat", ["zsource_re", "zsource_im", "ypads_re", "ypads_im", "yshunt_re", "yshunt_im"], [row])
+    # the record's one shunt is the pads' capacitance, so the tuning capacitance is written there
+    row = [50.0 + coil_ohms, OMEGA * COIL, 0.0, OMEGA * shunt]
+    write(folder / "match.dat", ["zsource_re", "zsource_im", "ypads_re", "ypads_im"], [row])
 
 
 def aux(folder, limiter):

@@ -1,6 +1,6 @@
 # WENDRA
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, a MIM shunt on chip), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are simulated from their schematics. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, and on chip a MIM shunt beside an antiparallel pair of native NMOS capacitors whose spread runs against the MIM's), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are simulated from their schematics. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ![wendra_rect layout](doc/wendra_rect_layout.png)
 
@@ -63,7 +63,7 @@ The rows are copied from the run's build/signoff/wendra/spec/table.md, build/sig
 | PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance | at least 1 | 0 | fs_hot_rlow | 0 | missed | schematic |
 | Peak PCE at 50 kOhm of the drawn rectifier core alone, behind the board and a bench-side shunt capacitance | at least 40 % | 63.56 % | ss_cold | 63.56 to 69.13 % | met | extracted core |
 
-Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints: the dynamic range at ff_hot (3.15 against 4, three attempts recorded in doc/design_notes.md), the static trim of the match (so there is no trim code), the cap-corner pairing at ff, 70 C, cap high, three power-good cases at the fs corners, the oxide overstress of the rectifier's PMOS, the limiter's knee at ff_hot, the monitor's current at hot corners, and the monitor with VREF stuck part-way.
+Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints: three power-good cases at the fs corners, the oxide overstress of the rectifier's PMOS and NMOS, the limiter's knee at ff_hot, the monitor's current at hot corners, and the monitor with VREF stuck part-way. The match is not trimmed. Its node capacitance sits mostly in a native MOS pair instead (doc/design_notes.md).
 
 Further figures of the same run:
 

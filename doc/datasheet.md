@@ -1,6 +1,6 @@
 # WENDRA datasheet
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) completes the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The rectifier core is drawn (57.3 x 28.1 um), and every figure of the whole macro below simulates its capacitance extraction with the other blocks as schematics.
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) and an antiparallel pair of native NMOS capacitors across the pins complete the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The rectifier core is drawn (57.3 x 28.1 um), and every figure of the whole macro below simulates its capacitance extraction with the other blocks as schematics.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 | PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT |
 | VSS | ground | ground of every block |
 
-The static trim of the match (TRIM0 to TRIM2) is not built, so the macro has no trim ports and no code is found at test. CM is a fixed MIM of 11.75 x 11.75 um.
+The match is not trimmed, so the macro has no trim ports and no code is found at test. The node capacitance is a fixed MIM of 7.5 x 7.5 um and a pair of nfet_03v3_nvt of 60/0.5, whose oxide spread runs against the MIM's at the locked corners.
 
 ## Operating conditions
 
@@ -94,7 +94,7 @@ The model over the whole sweep (-25 to +5 dBm, 30 to 300 kOhm, limiter connected
 
 ![core layout](wendra_rect_layout.png)
 
-The match efficiency against trim code is not given, because the trim is not built.
+The match efficiency against trim code is not given, because the match is not trimmed.
 
 ## Absolute maximum ratings
 
