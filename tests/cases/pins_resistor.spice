@@ -4,6 +4,7 @@ pins: a resistor behind the match must read 100% PCE at the pins
 .include @COMBINED@/continuous/parameters_res_nom.spice
 .include @COMBINED@/continuous/parameters_cap_nom.spice
 .include @COMBINED@/continuous/models_global.spice
+.include @COMBINED@/continuous/models_fet.spice
 .include @COMBINED@/continuous/models_capacitors.spice
 .include @ROOT@/benches/board.spice
 .include @ROOT@/spice/wendra_match.spice
@@ -12,7 +13,7 @@ XANT CP CN 0 wendra_antenna pav_dbm=-10
 VIP CP RFP 0
 VIN CN RFN 0
 XPAD RFP RFN 0 wendra_pads
-XMATCH RFP RFN wendra_match
+XMATCH RFP RFN 0 wendra_match
 RLOAD RFP RFN 18k
 
 .control

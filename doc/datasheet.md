@@ -98,20 +98,18 @@ The match efficiency against trim code is not given, because the match is not tr
 
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9, whose work tree held documentation changes only).
+The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9, whose work tree held documentation changes only).
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 50 kOhm | -10.62 dBm | -8.72 dBm | -8.98 dBm |
 | 100 kOhm | -11.71 dBm | -9.59 dBm | -9.69 dBm |
 
-Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (2.06 V at -10 dBm into 50 kOhm at tt, and up to 3.07 V at 0 dBm into 100 kOhm at ss_cold). The NMOS cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
+Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (2.06 V at -10 dBm into 50 kOhm at tt, and up to 3.07 V at 0 dBm into 100 kOhm at ss_cold). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
 
 ## Known limitations
 
 - The PMOS gate-to-drain voltage exceeds the 1.8 V oxide's 1.95 V rating above the powers in the table above. It follows from coupling the full swing of the opposite pin onto each gate, which is what the self-biased rectifier does.
-- The dynamic range at ff_hot is 3.15 against 4. At the crossover of the drive both RF pins are low while both PMOS gates sit below VOUT, so both PMOS conduct from VOUT back into the pins, most at ff and 70 C. A longer PMOS reaches the range but costs the output at ss_cold, and the per-corner trim of CM that would serve both is not built.
-- With CM fixed, the match serves the capacitor corners only in the middle: at ff, 70 C with capacitors high the output at -10 dBm is 0.942 V and the sensitivity -9.16 dBm.
 - The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. At ff_hot the limiter takes 0.9 uA at 1.26 V, so the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load there without a few percent of its current going to the limiter.
 - With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
 - At fs, 0 C with low resistance PG pulses high with VREF at 0 while VOUT climbs, and drops near 1.76 V on a slow ramp to 1.95 V; at fs, 70 C it pulses high at 0.61 to 0.64 V with VREF at 0.

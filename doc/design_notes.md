@@ -13,10 +13,10 @@ Failures met while designing, each with its cause and fix.
   - Attempt 2: a MIM across each switch to cut an open unit's swing to about a third, enhancement nfet_01v8_lvt units (open at power-up) for the two low bits with nodes at 0.3 VOUT, and four native units (closed at power-up, so the bank starts at mid code) for the top bit with nodes at VOUT/2. Every unit then carries three times its step through its switch, and closed units took 9 to 10% of the pin power at -10 dBm at tt. Codes with the top bit open settled at 0.63 to 0.69 V at tt.
   - Attempt 3: the same with the native nodes at 0.65 VOUT and a bias string of res_xhigh_po. Eight res_xhigh_po made the macro's RF transient 70% slower, and every code with the top bit open settled low at every corner (0.48 V at tt, 0.67 V at ss_cold). A run with ideal switches in the same bank gave 0.19, 0.39, 0.57, 0.75, 1.02, 1.18, 1.18 and 1.10 V for codes 0 to 7 at tt, steps of 13.7 fF (3.5% of the node). The match is sharper than the plan assumed, so one step off the best code costs 10 to 15% of VOUT, and finer steps would need a fourth bit.
 - **Four further trim banks, tried in a copy of the tree, also failed** (scratch runs with `signoff sim` at tt, ss_cold, ff_hot and the cap pairings, 2026-12-24, on the design before the core was drawn). Enhancement switches (nfet_01v8 with the gate at VOUT and the switch nodes tied to the trim pin) reached Q of 450 to 1,000 and 1 to 3% of loss at VOUT = 1 V but open below about 0.7 V, so at -16 dBm at tt VOUT collapsed to 0.14 V. Natives stay closed at VGS = 0 but cannot be opened below about 0.6 V of VOUT, and their closed Q at ss is only about 100. A native MSB with lvt LSBs gave 0.20 V at tt at -16 dBm. The best bank (three native units of 100, 200 and 400 um, nodes biased from the trim pins through 0.5 MOhm, no divider) held 1.05 V or more at -10 dBm at every locked corner and both pairings, but took 8 to 29% of the pin power at -16 dBm, left two stable states at -16 dBm at ss_cold and at ff, 70 C, cap high (0.03 V or 0.35 V from a low or a high preset), and cost 3 to 4 dB below -14 dBm against the untrimmed match. It was not taken. The range has to span about 26% of the MIM to cover its spread, so any state at power-up sits about 20% from the tuned node at one cap extreme.
-- **Most of the node capacitance moved into a native MOS pair** (`signoff sim` of the function, sense and model benches in copies of the tree, 2026-12-24). The static trim needs switches that stay closed and of high Q down to VOUT near 0.4 V and that cannot be opened there, and seven banks showed that no switch powered from VOUT alone gives both. The plan's other way is low-spread capacitance. Gate oxide capacitance rises by about 4% at ff and falls by about 4% at ss, against the MIM's +11.5% with cap high and -11.5% with cap low, so at the locked corners the two run against each other. Three structures were tried with CM retuned at tt (VOUT at -10 dBm into 50 kOhm):
+- **Most of the node capacitance moved into a native MOS pair** (`signoff sim` of the function, sense and model benches in copies of the tree, 2026-12-24). The static trim needs switches powered from VOUT alone that stay closed with a high Q down to VOUT near 0.4 V and still open firmly under the RF swing, and seven banks showed that no device here does both. The plan's other way is low-spread capacitance. Gate oxide capacitance rises by about 4% at ff and falls by about 4% at ss, against the MIM's +11.5% with cap high and -11.5% with cap low, so at the locked corners the two run against each other. Three structures were tried with CM retuned at tt (VOUT at -10 dBm into 50 kOhm):
   - 0.15 pF of linear capacitance from each pin to VSS beside a 9.5 um CM gave 1.169 V but 47.0% PCE at tt against 53.2%, because the rectifier's switches recharge a single-ended capacitance every cycle.
   - An antiparallel nfet_01v8_lvt pair across the pins (80/0.25, gate on one pin, source and drain on the other) with CM at 6.5 um raised ss_cold to 1.241 V and ff, 70 C, cap high to 1.067 V at an unchanged PCE. Its threshold of about 0.4 V leaves the pair depleted at low drive, though, so the node shrinks at the bottom of the range. The model's dynamic range fell to 3.17 at tt (-15.51 to -10.50 dBm) and 2.52 at ff_hot, and sense at tt moved from -12.07 to -11.68 dBm.
-  - The same pair in nfet_03v3_nvt (60/0.5), whose threshold sits near zero, keeps one device inverted over the whole cycle. With CM at 7.5 um the function bench reads 1.227, 1.246 and 1.094 V at tt, ss_cold and ff_hot, and 1.136, 1.037, 1.188 and 1.178 V at ss/0 C/cap low, ff/70 C/cap high, tt/cap high and tt/cap low, where the MIM-only match read 1.034, 0.942, 1.025 and 1.063 V. The model's dynamic range is 6.56 at tt (-18.52 to -10.35 dBm) and 4.58 at ff_hot (-19.74 to -13.13 dBm). This pair is the design. Its 3.3 V oxide also takes the full differential swing, which reaches 2.18 V at the ss_cold clamp.
+  - The same pair in nfet_03v3_nvt (60/0.5), whose threshold sits near zero, keeps one device inverted over the whole cycle. With CM at 7.5 um the function bench reads 1.227, 1.246 and 1.094 V at tt, ss_cold and ff_hot, and 1.136, 1.037, 1.188 and 1.178 V at ss/0 C/cap low, ff/70 C/cap high, tt/cap high and tt/cap low, where the MIM-only match read 1.034, 0.942, 1.025 and 1.063 V. The model's dynamic range is 6.56 at tt (-18.52 to -10.35 dBm), 14.5 at ss_cold and 4.58 at ff_hot (-19.74 to -13.13 dBm). Sense reads -12.01 and -11.03 dBm at ss_cold and ff_hot, and -10.71 and -10.48 dBm at ss/0 C/cap low and ff/70 C/cap high. This pair is the design. Its 3.3 V oxide also takes the full differential swing, which reaches 2.18 V at the ss_cold clamp.
 - **PCE falls from 68% at -16 dBm to 22% at 0 dBm without the limiter holding VOUT** (pce bench at tt with `signoff sim`, before the limiter was added). The NMOS pair is still conventionally cross-coupled and conducts backwards once the swing exceeds VOUT, and RFB burns a²/(2 RFB) with a growing gate swing. The self-biased PMOS still leaves the rectifier 1.74 times the peer's PCE at 6 dB above the peer's peak at 50 kOhm (ratio bench, tt, same run).
 
 - **PCE at the 1 V point sits 13 points below the peak** (53.6% at -10 dBm against 66.9% at -16 dBm at tt). A scratch bench at tt that splits the pin power (2026-12-24) gave, at -13 and -10 dBm, RFB1 and RFB2 together 8.9% and 7.5% of the pin power (a gate swing of 0.53 and 0.72 V on 128 kOhm), the limiter and monitor about 2%, and the rest of the rectifier, conduction and reverse conduction of MN and MP, 26% and 37%. The fall above the peak is therefore the devices' reverse conduction, which grows with VOUT, and not RFB. One attempt with MN at 8/0.15 instead of 12/0.15 gave 67.1%, 63.1% and 53.3% at -16, -13 and -10 dBm against 66.9%, 62.1% and 53.6% (three-point pce bench, tt), which does not move the peak, so MN stays at 12/0.15. RFB cannot grow much further, since the rectifier's bias resistor is specified near 100 kOhm.
@@ -86,7 +86,7 @@ The model reads the dynamic range at 50 kOhm with the limiter disconnected at 6.
 | 2. CP3/CP4 15 x 15 um (a smaller coupled gate swing) | 3.23 | 63.1 / 65.1% | 0.996 / 0.984 V |
 | 3. MP1/MP2 24/0.5 (longer at the same width) | 4.65 | 60.2 / 61.8% | 0.989 / 1.019 V |
 
-Attempt 3 reaches the row at ff_hot but loses the function row's margin. On the transistors with CM at 12 x 12 um the function bench read 0.951 V at ss_cold and 1.055 V at ff_hot, and the sense bench -9.48 dBm at ss_cold and -10.35 dBm at ff_hot (`signoff sim --schematic`), and no single CM lifts both corners above about 1.0 V, where the drawn core now holds 1.020 V at both. Retuning CM alone does not serve either: the model needs 15% more CM for a range of 4.1 at ff_hot, which leaves 0.70 V at ss_cold. A larger CM at ff_hot alone is what the static trim would give, and the trim is not built. The row stays unmet at ff_hot.
+Attempt 3 reaches the row at ff_hot but loses the function row's margin. On the transistors with CM at 12 x 12 um the function bench read 0.951 V at ss_cold and 1.055 V at ff_hot, and the sense bench -9.48 dBm at ss_cold and -10.35 dBm at ff_hot (`signoff sim --schematic`), and no single CM lifts both corners above about 1.0 V, where the drawn core now holds 1.020 V at both. Retuning CM alone does not serve either: the model needs 15% more CM for a range of 4.1 at ff_hot, which leaves 0.70 V at ss_cold. A larger CM at ff_hot alone is what the static trim would give. The native MOS pair of wendra_match (Rectifier and match) does this without a trim, because its oxide is thinner at ff while the MIM is low, and the range at ff_hot is now 4.58 (-19.74 to -13.13 dBm) with MP1/MP2 unchanged at 24/0.35.
 
 ## Where the design leaves the plan
 
