@@ -9,7 +9,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
       +---[ coil, Q 30 ]---o RFP ---+--------------+---------------+
       |     (outside)               |              |  wendra_rect  |
     ( ~ )                      wendra_match        |  MN1 MN2      +--+------------------o VOUT
-      |                          CM (MIM)          |  MP1 MP2      |  |
+      |                    CM (MIM), XNA XNB (nvt) |  MP1 MP2      |  |
       +--------------------o RFN ---+--------------+  CP3 CP4      |  +-- wendra_limiter
                                                    |  RFB1 RFB2    |  |
                                                    +---------------+  +-- wendra_pgdiv --TAP--+
@@ -19,45 +19,45 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit 34f0735 on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 24.3 minutes of wall time on 8 cores (1,457 s for `make test`, three configurations in turn). Its tables equal those of the CI run of b2ae7cd (24.8 minutes, 1,487 s). The commit after 34f0735 changes only this README. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The figures below come from the CI run of commit 72fe8a1 on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 28.7 minutes of wall time on 8 cores (1,722 s for `make test`, three configurations in turn) while a `make curves` run at the lowest priority shared the machine and was stopped unfinished. It is the first CI run with the native MOS pair in the match. The commit after 72fe8a1 changes only this README, the datasheet's tables and the figures in one reason of `signoff/pending`, all from this run. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF OPEN for wendra and crossings, and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). All three planted faults were caught: the long divider segment by pg_hysteresis, the gate coupling capacitors on the same-side RF node by model_agreement, and the MP2 gate stub on the GP1 track by LVS.
+The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF PASS for wendra (every row met, both planted faults caught), SIGNOFF OPEN for crossings (three power-good cases at the fs corners, listed), and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). All three planted faults were caught: the long divider segment by pg_hysteresis, the gate coupling capacitors on the same-side RF node by model_agreement, and the MP2 gate stub on the GP1 track by LVS.
 
-`signoff run signoff/wendra.toml --release` was run once on commit b2ae7cd, whose circuits and benches equal those of 34f0735, outside CI, on 2026-12-24. Its verdict was SIGNOFF FAIL, held by one item: the dynamic_range row at ff_hot (3.149 against at least 4), which stands in `signoff/pending` and which a release does not accept unless the row is marked out of reach. Every other row, and both planted faults of the configuration, passed.
+`signoff run signoff/wendra.toml --release` was last run on commit b2ae7cd, before the native pair, and gave SIGNOFF FAIL, held only by the dynamic_range row at ff_hot (3.149). It has not been run on 72fe8a1, where that row is met (4.586).
 
 | Row | Limit | Worst | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, typical | at least 1 V | 1.218 V | tt | 1.218 V | met | extracted core, other blocks schematic |
-| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, every corner | at least 1 V | 1.02 V | ss_cold | 1.02 to 1.218 V | met | extracted core, other blocks schematic |
-| Available power for 1 V across 50 kOhm, whole macro, extracted core | at most -10 dBm | -10.16 dBm | ff_hot | -12.09 to -10.16 dBm | met | extracted core, other blocks schematic |
-| Peak PCE at 50 kOhm on 100 pF, whole macro, extracted core | at least 40 % | 62.8 % | ss_cold | 62.8 to 66.91 % | met | extracted core, other blocks schematic |
-| Peak PCE at 50 kOhm, whole macro, fixed-seed mismatch at typical | at least 40 % | 66.61 % | tt sample 1 | 66.61 to 67.11 % | met | extracted core, other blocks schematic |
-| PCE over the peer's at 6 dB above the peer's peak-PCE power, rectifiers without limiter, schematic, typical | at least 1.3 | 1.847 | tt rload=50k | 1.847 to 2.114 | met | extracted core against the schematic peer |
-| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 | 3.149 | ff_hot | 3.149 to 22.78 | missed (pending) | model |
-| Highest output at 0 dBm into 100 kOhm on 100 pF, from zero, transistors | at most 1.95 V | 1.76 V | ss_cold | 1.679 to 1.76 V | met | extracted core, other blocks schematic |
-| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, transistors | at most 3 us | 0.6363 us | ss_cold | 0.5109 to 0.6363 us | met | extracted core, other blocks schematic |
+| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, typical | at least 1 V | 1.227 V | tt | 1.227 V | met | extracted core, other blocks schematic |
+| Output at -10 dBm into 50 kOhm on 100 pF, whole macro, transistors, every corner | at least 1 V | 1.094 V | ff_hot | 1.094 to 1.248 V | met | extracted core, other blocks schematic |
+| Available power for 1 V across 50 kOhm, whole macro, extracted core | at most -10 dBm | -11.02 dBm | ff_hot | -12.02 to -11.02 dBm | met | extracted core, other blocks schematic |
+| Peak PCE at 50 kOhm on 100 pF, whole macro, extracted core | at least 40 % | 62.15 % | ss_cold | 62.15 to 66.81 % | met | extracted core, other blocks schematic |
+| Peak PCE at 50 kOhm, whole macro, fixed-seed mismatch at typical | at least 40 % | 66.44 % | tt sample 2 | 66.44 to 66.97 % | met | extracted core, other blocks schematic |
+| PCE over the peer's at 6 dB above the peer's peak-PCE power, rectifiers without limiter, schematic, typical | at least 1.3 | 1.785 | tt rload=50k | 1.785 to 2.043 | met | extracted core against the schematic peer |
+| Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model | at least 4 | 4.586 | ff_hot | 4.586 to 14.41 | met | model |
+| Highest output at 0 dBm into 100 kOhm on 100 pF, from zero, transistors | at most 1.95 V | 1.785 V | ss_cold | 1.674 to 1.785 V | met | extracted core, other blocks schematic |
+| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, transistors | at most 3 us | 0.5412 us | ss_cold | 0.5142 to 0.5412 us | met | extracted core, other blocks schematic |
 | Limiter plus monitor current at 1.2 V with no RF, transistors, typical | at most 1.5 uA | 0.83679 uA | tt | 0.83679 uA | met | schematic |
 | Power-good rising threshold on VOUT, untrimmed, transistors | at least 0.85, at most 0.95 V | 0.8993 V | tt | 0.8993 to 0.9004 V | met | schematic |
 | Power-good rising threshold, fixed-seed mismatch at typical | at least 0.85, at most 0.95 V | 0.8911 V | tt sample 1 | 0.8911 to 0.908 V | met | schematic |
 | Power-good hysteresis on VOUT, transistors | at least 0.07, at most 0.13 V | 0.1031 V | ss_cold | 0.1 to 0.1031 V | met | schematic |
 | Phase margin of the limiter's shunt loop while clamping, transistors | at least 45 deg | 89.52 deg | ff_hot cstore=100p | 89.52 to 94.37 deg | met | schematic |
-| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts | 1.847 pts | ss_cold | 0.6751 to 1.847 pts | met | model against extracted core, other blocks schematic |
-| Available power for 1 V across 50 kOhm at typical | at most -13 dBm | -12.09 dBm | tt | -12.09 dBm | missed (stretch) | extracted core, other blocks schematic |
-| Dynamic range at 50 kOhm on the model at typical | at least 6 | 6.209 | tt | 6.209 | met (stretch) | model |
+| Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points | at most 4 pts | 1.454 pts | ss_cold | 0.07417 to 1.454 pts | met | model against extracted core, other blocks schematic |
+| Available power for 1 V across 50 kOhm at typical | at most -13 dBm | -12.01 dBm | tt | -12.01 dBm | missed (stretch) | extracted core, other blocks schematic |
+| Dynamic range at 50 kOhm on the model at typical | at least 6 | 6.558 | tt | 6.558 | met (stretch) | model |
 | PG stays low while VOUT sits at 0.85 V and VREF rises after it within 5 us (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
 | PG stays high from its rise up to 1.95 V and back down to the falling threshold, slow ramp with VREF present (1 = held) | at least 1 | 1 | tt | 1 | met | schematic |
 | PG never rises over a slow ramp of VOUT to 1.95 V and back with VREF at 0 (1 = held low) | at least 1 | 1 | tt | 1 | met | schematic |
-| Settling of VOUT to 1 mV after a 100 to 50 kOhm load step while clamping at 0 dBm on 20 pF | at most 1000 ns | 25.27 ns | ff_hot | 18.57 to 25.27 ns | met | extracted core, other blocks schematic |
-| Settling of VOUT to 1 mV after the load steps back from 50 to 100 kOhm while clamping | at most 1000 ns | 22.41 ns | ff_hot | 17.72 to 22.41 ns | met | extracted core, other blocks schematic |
+| Settling of VOUT to 1 mV after a 100 to 50 kOhm load step while clamping at 0 dBm on 20 pF | at most 1000 ns | 27.33 ns | ff_hot | 14.68 to 27.33 ns | met | extracted core, other blocks schematic |
+| Settling of VOUT to 1 mV after the load steps back from 50 to 100 kOhm while clamping | at most 1000 ns | 24.24 ns | ff_hot | 14.27 to 24.24 ns | met | extracted core, other blocks schematic |
 | Limiter current at 1.0 V, above the VOUT of peak PCE, at most 5% of the 50 kOhm load current | at most 1 uA | 0.11845 uA | ff_hot | 0.11845 uA | met | schematic |
 | Limiter current at 1.95 V, enough for the rectifier at 0 dBm into 100 kOhm | at least 300 uA | 916.08 uA | ss_cold | 916.08 to 1285.5 uA | met | schematic |
 | Clamp current at 1.95 V, ss, 0 C, low resistance | at least 300 uA | 556.03 uA | ss_cold_rlow | 556.03 uA | met | schematic |
-| Highest output at 0 dBm into 100 kOhm from zero, ss, 0 C, low resistance | at most 1.95 V | 1.809 V | ss_cold_rlow | 1.809 V | met | extracted core, other blocks schematic |
+| Highest output at 0 dBm into 100 kOhm from zero, ss, 0 C, low resistance | at most 1.95 V | 1.837 V | ss_cold_rlow | 1.837 V | met | extracted core, other blocks schematic |
 | Limiter current at 1.0 V, above the VOUT of peak PCE, within 5% of the 50 kOhm load current; ff, 70 C, high resistance | at most 1 uA | 0.1153 uA | ff_hot_rhigh | 0.1153 uA | met | schematic |
 | Clamp current at 1.95 V, fs, 0 C, low resistance | at least 300 uA | 469.54 uA | fs_cold_rlow | 469.54 uA | met | schematic |
-| Output at -10 dBm into 50 kOhm on 100 pF, cap corner against process | at least 1 V | 0.9423 V | ff_hot_chigh | 0.9423 to 1.063 V | missed | extracted core, other blocks schematic |
-| Available power for 1 V across 50 kOhm, cap corner against process | at most -10 dBm | -9.163 dBm | ff_hot_chigh | -10.36 to -9.163 dBm | missed | extracted core, other blocks schematic |
-| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, cap corner against process | at most 3 us | 0.9126 us | ff_hot_chigh | 0.6352 to 0.9126 us | met | extracted core, other blocks schematic |
+| Output at -10 dBm into 50 kOhm on 100 pF, cap corner against process | at least 1 V | 1.038 V | ff_hot_chigh | 1.038 to 1.19 V | met | extracted core, other blocks schematic |
+| Available power for 1 V across 50 kOhm, cap corner against process | at most -10 dBm | -10.49 dBm | ff_hot_chigh | -11.94 to -10.49 dBm | met | extracted core, other blocks schematic |
+| Power-good high from zero at -10 dBm into 50 kOhm on 20 pF, cap corner against process | at most 3 us | 0.6755 us | ff_hot_chigh | 0.5291 to 0.6755 us | met | extracted core, other blocks schematic |
 | PG stays low while VREF rises late, fs, 0 C, low resistance | at least 1 | 0 | fs_cold_rlow | 0 | missed | schematic |
 | PG held from its rise to 1.95 V and back, fs, 0 C, low resistance | at least 1 | 0 | fs_cold_rlow | 0 | missed | schematic |
 | PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance | at least 1 | 0 | fs_hot_rlow | 0 | missed | schematic |
@@ -69,31 +69,30 @@ Further figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Match efficiency at -10 dBm (%) | 55.31 | 34.84 | 48.04 |
-| PCE at -10 dBm into 50 kOhm (%) | 53.24 | 62.8 | 42.79 |
-| Available power of peak PCE (dBm) | -16 | -10 | -15 |
-| VOUT at peak PCE (V) | 0.604 | 1.02 | 0.497 |
-| VOUT creep across the averaged window at -10 dBm (mV) | -0.77 | 4.36 | -1.03 |
-| Clamp bench, settled rail at 0 dBm into 100 kOhm (V) | 1.731 | 1.76 | 1.679 |
-| MP1/MP2 largest gate-drain voltage, clamp bench (V) | 3.04 | 3.066 | 2.96 |
-| MN1/MN2 largest gate-drain voltage, clamp bench (V) | 2.157 | 2.15 | 2.122 |
-| Clamp largest drain-source voltage (V) | 1.729 | 1.756 | 1.675 |
+| Match efficiency at -10 dBm (%) | 56.93 | 52.62 | 59.69 |
+| PCE at -10 dBm into 50 kOhm (%) | 52.41 | 60.57 | 39.56 |
+| Available power of peak PCE (dBm) | -16 | -15 | -17 |
+| VOUT at peak PCE (V) | 0.613 | 0.681 | 0.547 |
+| VOUT creep across the averaged window at -10 dBm (mV) | -0.95 | 2.47 | -1.26 |
+| Clamp bench, settled rail at 0 dBm into 100 kOhm (V) | 1.737 | 1.785 | 1.674 |
+| MP1/MP2 largest gate-drain voltage, clamp bench (V) | 3.053 | 3.131 | 2.953 |
+| MN1/MN2 and the match's native pair, largest gate-drain voltage, clamp bench (V) | 2.169 | 2.217 | 2.114 |
+| Clamp largest drain-source voltage (V) | 1.734 | 1.781 | 1.671 |
 | Limiter current at 1.2 V (uA) | 0.176 | 0.125 | 0.472 |
 | Limiter current at 1.95 V (uA) | 1136 | 916 | 1285 |
 | Rail where the limiter takes 0.9 uA (V) | 1.370 | 1.450 | 1.261 |
 | Power-good falling threshold (V) | 0.7979 | 0.7972 | 0.7998 |
 | Hysteresis switch resistance over its segment (%) | 0.671 | 0.631 | 0.767 |
-| VOUT when PG rises at start-up (V) | 1.042 | 1.007 | 0.950 |
-| Load step 100 to 50 kOhm while clamping: VOUT before and after (V) | 1.732, 1.7235 | 1.761, 1.7515 | 1.679, 1.670 |
-| Load step: undershoot, and overshoot on the way back (mV) | 0.26, 0.33 | 0.54, 0.58 | 0.03, 0.09 |
-| Drawn core alone, peak PCE behind an ideal shunt (%) | 69.13 | 63.56 | 69.02 |
-| Model: PCE at -10 dBm into 50 kOhm, against the transistors' (%) | 52.56, 53.24 | 60.95, 62.8 | 43.79, 42.79 |
-| Model: VOUT at -10 dBm into 50 kOhm, against the transistors' (V) | 1.225, 1.218 | 1.049, 1.02 | 0.973, 1.02 |
-| Model: match efficiency at -10 dBm (%) | 57.13 | 36.12 | 43.24 |
-| Model: ripple on 100 pF at -10 dBm, against the transistors' (mV peak to peak) | 0.451, 0.487 | 0.231, 0.336 | 0.475, 0.547 |
-| Model: band of 0.8 of peak PCE, 50 kOhm, limiter disconnected (dBm) | -18.11 to -10.18 | -17.41 to -3.84 | -16.48 to -11.50 |
-| Model: forward resistance and reverse conductance at -10 dBm (Ohm, uS) | 1077, 63.5 | 2070, 23.5 | 1042, 102.3 |
-| Highest available power with every device within 1.95 V, pce bench, 50 kOhm (dBm) | -10.62 | -8.72 | -8.98 |
+| VOUT when PG rises at start-up (V) | 1.042 | 1.077 | 0.974 |
+| Load step 100 to 50 kOhm while clamping: VOUT before and after (V) | 1.7371, 1.7289 | 1.7853, 1.7776 | 1.6748, 1.6648 |
+| Load step: undershoot, and overshoot on the way back (mV) | 0.33, 0.39 | 0.62, 0.64 | 0.03, 0.02 |
+| Model: PCE at -10 dBm into 50 kOhm, against the transistors' (%) | 51.95, 52.41 | 59.11, 60.57 | 39.63, 39.56 |
+| Model: VOUT at -10 dBm into 50 kOhm, against the transistors' (V) | 1.222, 1.227 | 1.263, 1.248 | 1.072, 1.094 |
+| Model: match efficiency at -10 dBm (%) | 57.49 | 53.97 | 57.95 |
+| Model: ripple on 100 pF at -10 dBm, against the transistors' (mV peak to peak) | 0.448, 0.491 | 0.311, 0.425 | 0.610, 0.650 |
+| Model: band of 0.8 of peak PCE, 50 kOhm, limiter disconnected (dBm) | -18.50 to -10.34 | -17.96 to -6.37 | -19.73 to -13.11 |
+| Model: forward resistance and reverse conductance at -10 dBm (Ohm, uS) | 1079, 63.0 | 1506, 28.3 | 918, 127.1 |
+| Highest available power with every device within 1.95 V, pce bench, 50 kOhm (dBm) | -10.66 | -10.80 | -9.51 |
 
 ## Use
 

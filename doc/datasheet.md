@@ -9,7 +9,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
       +---[ coil, Q 30 ]---o RFP ---+--------------+---------------+
       |     (outside)               |              |  wendra_rect  |
     ( ~ )                      wendra_match        |  MN1 MN2      +--+------------------o VOUT
-      |                          CM (MIM)          |  MP1 MP2      |  |
+      |                    CM (MIM), XNA XNB (nvt) |  MP1 MP2      |  |
       +--------------------o RFN ---+--------------+  CP3 CP4      |  +-- wendra_limiter
                                                    |  RFB1 RFB2    |  |
                                                    +---------------+  +-- wendra_pgdiv --TAP--+
@@ -47,24 +47,24 @@ Available power is the source's available power. PCE is the load's power over th
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro are from the CI run of commit 13f7e9d, which the circuit has not changed since. The model's figures are from `signoff sim signoff/wendra.toml model` at commit ae09cc9 at each corner, and the 100 kOhm figures from `make curves` (doc/datasheet/runs.md).
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro and of the model are from the CI run of commit 72fe8a1, the first with the native pair in the match. The 100 kOhm figures and the curves are from `make curves` at commit ae09cc9, with the MIM-only match, and have not been rerun with the native pair (doc/datasheet/runs.md).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.09 | -10.16 | dBm | extracted core |
-| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.020 | 1.218 | | V | extracted core |
-| PCE | -10 dBm, 50 kOhm | 42.8 | 53.2 | 62.8 | % | extracted core |
-| Match efficiency | -10 dBm, 50 kOhm | 34.8 | 55.3 | 55.3 | % | extracted core |
-| Peak PCE | 50 kOhm | 62.8 | 66.9 | 66.9 | % | extracted core |
-| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 66.6 | | 67.1 | % | extracted core |
-| Peak PCE | 100 kOhm | 56.6 | 61.5 | 61.5 | % | extracted core |
-| Available power of peak PCE | 50 kOhm | -16 | -16 | -10 | dBm | extracted core |
-| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 3.15 | 6.21 | 22.8 | | model |
-| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.68 | 0.68 | 1.85 | points | model and extracted core |
-| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.23 | 0.45 | 0.48 | mV | model |
-| Ripple on VOUT | as above | 0.34 | 0.49 | 0.55 | mV | extracted core |
-| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.679 | 1.731 | 1.760 | V | extracted core |
-| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.511 | 0.511 | 0.636 | us | extracted core |
+| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.01 | -11.02 | dBm | extracted core |
+| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.094 | 1.227 | | V | extracted core |
+| PCE | -10 dBm, 50 kOhm | 39.6 | 52.4 | 60.6 | % | extracted core |
+| Match efficiency | -10 dBm, 50 kOhm | 52.6 | 56.9 | 59.7 | % | extracted core |
+| Peak PCE | 50 kOhm | 62.2 | 66.8 | 66.8 | % | extracted core |
+| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 66.4 | | 67.0 | % | extracted core |
+| Peak PCE | 100 kOhm, before the native pair (commit ae09cc9) | 56.6 | 61.5 | 61.5 | % | extracted core |
+| Available power of peak PCE | 50 kOhm | -17 | -16 | -15 | dBm | extracted core |
+| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.59 | 6.56 | 14.4 | | model |
+| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.07 | 0.46 | 1.45 | points | model and extracted core |
+| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.31 | 0.45 | 0.61 | mV | model |
+| Ripple on VOUT | as above | 0.43 | 0.49 | 0.65 | mV | extracted core |
+| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.674 | 1.737 | 1.785 | V | extracted core |
+| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.514 | 0.514 | 0.541 | us | extracted core |
 | Idle current | limiter and monitor at 1.2 V, no RF | | 0.837 | | uA | schematic |
 | Limiter knee | VOUT where the limiter takes 0.9 uA | 1.261 | 1.370 | 1.450 | V | schematic |
 | Limiter current | VOUT = 1.95 V | 916 | 1136 | 1285 | uA | schematic |
@@ -72,13 +72,13 @@ The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and 
 | PG rising threshold, mismatch | tt, 8 seeds | 0.8911 | | 0.9080 | V | schematic |
 | PG hysteresis | | 0.1000 | 0.1014 | 0.1031 | V | schematic |
 | Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.4 | deg | schematic |
-| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 17.7 | | 25.3 | ns | extracted core |
+| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 14.3 | | 27.3 | ns | extracted core |
 
-The sensitivity row of the specification is met at every corner, but with 0.16 dB to spare at ff_hot and 0.22 dB at ss_cold. The dynamic range misses its limit of 4 at ff_hot (see the limitations).
+The sensitivity row of the specification is met at every corner with 1.0 dB to spare at ff_hot, and at the cap-corner pairings with 0.49 dB at ff, 70 C, cap high. The dynamic range meets its limit of 4 at ff_hot with 0.59 to spare.
 
 ## Curves
 
-PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines:
+The curves name their runs in datasheet/runs.md. They were drawn at commit ae09cc9, with the MIM-only match, and have not been redrawn with the native pair. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines:
 
 ![PCE and VOUT](datasheet/pce.png)
 
@@ -98,14 +98,14 @@ The match efficiency against trim code is not given, because the match is not tr
 
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps, `make curves` at commit ae09cc9, whose work tree held documentation changes only).
+The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). The 50 kOhm row is from the CI run of 72fe8a1, and the 100 kOhm row from `make curves` at commit ae09cc9, before the native pair.
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 50 kOhm | -10.62 dBm | -8.72 dBm | -8.98 dBm |
+| 50 kOhm | -10.66 dBm | -10.80 dBm | -9.51 dBm |
 | 100 kOhm | -11.71 dBm | -9.59 dBm | -9.69 dBm |
 
-Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (2.06 V at -10 dBm into 50 kOhm at tt, and up to 3.07 V at 0 dBm into 100 kOhm at ss_cold). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
+Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.13 V at 0 dBm into 100 kOhm at ss_cold). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
 
 ## Known limitations
 
