@@ -246,10 +246,10 @@ project that covers it. Rows marked "not built yet" stay in
      - The model had no trim bank and would miss by about 13 points at
        ff_hot.
      - serious
-     - The trim is not built, so the model's match is the coil with its
-       loss, the pads and CM, each taken from an AC run at the corner
-       (``benches/model_match.spice``). It must hold the bank at the bench's
-       code once the trim exists.
+     - The match is not trimmed. The model takes the coil with its loss and
+       the pads from an AC run at the corner (``benches/model_match.spice``),
+       and runs CM and the native pair with the core
+       (``benches/model_core.spice``), because the pair follows the drive.
      - ``model`` bench (pce_error_pts, row model_agreement, at every locked
        corner); ``tests/test_model.py`` (match efficiency of a resistive
        input from the coil's Q)

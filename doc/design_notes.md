@@ -67,7 +67,7 @@ Failures met while designing, each with its cause and fix.
 
 ## Model
 
-The model describes the core at each corner by tables on a grid of VOUT (5 mV to 2.1 V, 19 rails) and drive excess (pin amplitude less VOUT, 0 to 2.6 V, 16 levels), taken from one block run of the extracted core per rail (`benches/model_core.spice`). Each rail is one transient in which the drive steps through its 16 levels, which costs about 18 s of one core against 35 s for a fresh run per level. The staircase leaves the figures within 0.4% of fresh 0.6 us runs (output current and pin power at 1.2 V, tt).
+The model describes the core at each corner by tables on a grid of VOUT (5 mV to 2.1 V, 19 rails) and drive excess (pin amplitude less VOUT, 0 to 2.6 V, 16 levels), taken from one block run of the extracted core per rail (`benches/model_core.spice`). The run holds the match's CM and native pair as well, because the pair's capacitance follows the drive. Each rail is one transient in which the drive steps through its 16 levels, which costs about 18 s of one core against 35 s for a fresh run per level. The staircase leaves the figures within 0.4% of fresh 0.6 us runs (output current and pin power at 1.2 V, tt).
 
 - **Interpolating the output current directly was steep near the 1 V point**, where 0.05 V of excess moves the current by 15 to 25 uA at tt. The model carries the current as forward charge through a resistance and reverse charge through a conductance, each times a closed-form cycle mean of the drive's excess or deficit, so the tables it interpolates are smooth. Dropping one rail or one level of the grid and interpolating across the gap moved the current and pin power by under 1% above 0.75 V and by up to 10% at 0.45 V, so the low rails are set 0.05 V apart.
 - **The first cut started its power sweep at -30 dBm and failed there**, because VOUT stays under the lowest rail below about -23 dBm. The grid now starts at 5 mV, the dynamic-range sweep at -25 dBm, and a point under the grid is a failure of its own kind that the sweep records and that the range search steps over until the first point solves.
