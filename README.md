@@ -19,7 +19,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from the CI run of commit 72fe8a1 on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 28.7 minutes of wall time on 8 cores (1,722 s for `make test`, three configurations in turn) while a `make curves` run at the lowest priority shared the machine and was stopped unfinished. It is the first CI run with the native MOS pair in the match. The commit after 72fe8a1 changes only this README, the datasheet's tables and the figures in one reason of `signoff/pending`, all from this run. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The figures below come from the CI run of commit 296ad14 on 2026-12-24 (`bash .ci/run` in a fresh clone, with an empty HOME), which took 28.0 minutes of wall time on 8 cores (1,679 s for `make test`, three configurations in turn). Its tables equal those of the CI run of 72fe8a1, the first with the native MOS pair in the match (28.7 minutes, 1,722 s). The commit after 296ad14 changes only this README. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The rows are copied from the run's build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. The verdicts were SIGNOFF PASS for wendra (every row met, both planted faults caught), SIGNOFF OPEN for crossings (three power-good cases at the fs corners, listed), and SIGNOFF PASS for wendra_rect (DRC in the KLayout deck and Magic, LVS, extraction, its row and its planted fault). All three planted faults were caught: the long divider segment by pg_hysteresis, the gate coupling capacitors on the same-side RF node by model_agreement, and the MP2 gate stub on the GP1 track by LVS.
 
