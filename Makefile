@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout sweep curves
+.PHONY: bench test pytest signoff lock clean layout sweep curves directions
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
@@ -33,7 +33,29 @@ sweep: $(VENV)/ready layout
 	exit $$status
 	python3 -m wendra.sweep build/sweep doc/sweep
 
-# transistor curves of the datasheet, with the model and limiter from make sweep's block runs
+# the pce points swept up from 0 V and down from the clamp level at the locked corners and
+# the cap pairings, side by side, written to doc/directions
+directions: $(VENV)/ready layout
+	@rm -rf build/directions
+	@mkdir -p build/directions
+	@date +%s > build/directions/started
+	@for corner in tt ss_cold ff_hot ss_cold_clow ff_hot_chigh tt_chigh tt_clow; do \
+		case $$corner in tt|ss_cold|ff_hot) config=signoff/wendra.toml ;; *) config=signoff/crossings.toml ;; esac; \
+		signoff sim $$config directions --corner $$corner --samples 0 -j 1 --out build/directions/$$corner \
+			> build/directions/$$corner.log 2>&1 & echo $$! > build/directions/$$corner.pid; \
+	done; \
+	status=0; \
+	for corner in tt ss_cold ff_hot ss_cold_clow ff_hot_chigh tt_chigh tt_clow; do \
+		wait $$(cat build/directions/$$corner.pid) || { \
+			tail -n 20 build/directions/$$corner.log; \
+			echo "directions: the run at $$corner failed, see build/directions/$$corner.log" >&2; \
+			status=1; }; \
+	done; \
+	exit $$status
+	python3 -m wendra.directions record build/directions doc/directions
+
+# transistor curves of the datasheet, with the model and limiter from make sweep's block runs,
+# the nine runs side by side
 curves: $(VENV)/ready layout
 	@test -d build/sweep/tt || { echo "curves: run make sweep first" >&2; exit 1; }
 	@rm -rf build/curves
@@ -42,11 +64,21 @@ curves: $(VENV)/ready layout
 	@for corner in tt ss_cold ff_hot; do \
 		for load in 50k 100k; do \
 			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --samples 0 -j 1 \
-				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 || exit 1; \
+				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 & \
+			echo $$! > build/curves/pce_$${load}_$$corner.pid; \
 		done; \
 		signoff sim signoff/wendra.toml startup --corner $$corner --samples 0 -j 1 \
-			--out build/curves/startup_$$corner > build/curves/startup_$$corner.log 2>&1 || exit 1; \
-	done
+			--out build/curves/startup_$$corner > build/curves/startup_$$corner.log 2>&1 & \
+		echo $$! > build/curves/startup_$$corner.pid; \
+	done; \
+	status=0; \
+	for pid in build/curves/*.pid; do \
+		wait $$(cat $$pid) || { \
+			run=$$(basename $$pid .pid); tail -n 20 build/curves/$$run.log; \
+			echo "curves: the run $$run failed, see build/curves/$$run.log" >&2; \
+			status=1; }; \
+	done; \
+	exit $$status
 	$(PYTHON) doc/curves.py --runs build/curves --blocks 'build/sweep/{corner}'
 
 # unit tests, then every sign-off configuration, whole

@@ -19,41 +19,80 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
-* every node from zero, RF on at once
-tran 40p 4u 0 40p uic
-let vrfp = v(RFP)
-let vrfn = v(RFN)
-let vout = v(VOUT)
-let vgp1 = v(xdut.xrect.gp1)
-let vgp2 = v(xdut.xrect.gp2)
-let vgate = v(xdut.xlim.gate)
-wrdata clamp_100p vrfp vrfn vout vgp1 vgp2 vgate
-
-alterparam cstore = 20p
-reset
-tran 40p 4u 0 40p uic
-let vrfp = v(RFP)
-let vrfn = v(RFN)
-let vout = v(VOUT)
-let vgp1 = v(xdut.xrect.gp1)
-let vgp2 = v(xdut.xrect.gp2)
-let vgate = v(xdut.xlim.gate)
-wrdata clamp_20p vrfp vrfn vout vgp1 vgp2 vgate
+* every node from zero, RF on at once, on 100 pF and then on 20 pF
+* A run that stops short of its end is repeated once with a 10 ps step, and a record is not
+* written if both stop short, which fails the post.
+let written = 0
+let retries = 0
+let storage = 0
+while storage < 2
+  if storage = 0
+    alterparam cstore = 100p
+    set name = clamp_100p
+  else
+    alterparam cstore = 20p
+    set name = clamp_20p
+  end
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 4u 0 $tmax uic
+    if abs(time[length(time)-1] - 4e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt < 2
+    let vrfp = v(RFP)
+    let vrfn = v(RFN)
+    let vout = v(VOUT)
+    let vgp1 = v(xdut.xrect.gp1)
+    let vgp2 = v(xdut.xrect.gp2)
+    let vgate = v(xdut.xlim.gate)
+    wrdata $name vrfp vrfn vout vgp1 vgp2 vgate
+    let written = written + 1
+  end
+  let storage = storage + 1
+end
 
 * The limiter's long diode takes several microseconds to give up the charge that the fast
 * rise couples onto its inner nodes, and until then VOUT creeps up by 10 to 40 mV. A run
-* from the operating point at the end level, on 5 pF, shows where VOUT settles.
-meas tran vend avg v(VOUT) from=3.9u to=4u
-alterparam vpreset = $&vend
-alterparam cstore = 5p
-reset
-tran 40p 2u 0 40p
-let vrfp = v(RFP)
-let vrfn = v(RFN)
-let vout = v(VOUT)
-let vgp1 = v(xdut.xrect.gp1)
-let vgp2 = v(xdut.xrect.gp2)
-let vgate = v(xdut.xlim.gate)
-wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate
+* from the operating point at the end level, on 5 pF, shows where VOUT settles. It starts
+* only from a 20 pF run that reached its end.
+if attempt < 2
+  meas tran vend avg v(VOUT) from=3.9u to=4u
+  alterparam vpreset = $&vend
+  alterparam cstore = 5p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 2u 0 $tmax
+    if abs(time[length(time)-1] - 2e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt < 2
+    let vrfp = v(RFP)
+    let vrfn = v(RFN)
+    let vout = v(VOUT)
+    let vgp1 = v(xdut.xrect.gp1)
+    let vgp2 = v(xdut.xrect.gp2)
+    let vgate = v(xdut.xlim.gate)
+    wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate
+    let written = written + 1
+  end
+end
+echo "points_planned = 3" > clamp_plan
+echo "points_written = $&written" >> clamp_plan
+echo "retries = $&retries" >> clamp_plan
+echo "record_stop = 4e-6" >> clamp_plan
+echo "settled_stop = 2e-6" >> clamp_plan
 .endc
 .end

@@ -25,20 +25,54 @@ save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 * The reset before the long run starts the gate bias nodes afresh, and on 100 pF VOUT then
 * creeps by a few millivolts across the averaged window. The post prints that creep as
 * vout_drift_mv, and a positive creep means that vout_v reads low.
-tran 40p 1u 0 40p
-meas tran vsettle avg v(VOUT) from=0.77u to=1u
-alterparam vpreset = $&vsettle
-alterparam cstore = 100p
-reset
-tran 40p 1.3857u 0.92u 40p
-let vrfp = v(RFP)
-let irfp = i(VIP)
-let vrfn = v(RFN)
-let irfn = i(VIN)
-let vout = v(VOUT)
-let pav = 0*time + pav_dbm
-let rl = 0*time + rload
-let cs = 0*time + 100e-12
-wrdata function.dat vrfp irfp vrfn irfn vout pav rl cs
+* A run that stops short of its end is repeated once with a 10 ps step, and the point is not
+* written if both stop short, which fails the post.
+let written = 0
+let retries = 0
+set tmax = 40p
+let attempt = 0
+while attempt < 2
+  reset
+  tran 40p 1u 0 $tmax
+  if abs(time[length(time)-1] - 1e-6) < 1e-12
+    break
+  end
+  let retries = retries + 1
+  set tmax = 10p
+  let attempt = attempt + 1
+end
+if attempt < 2
+  meas tran vsettle avg v(VOUT) from=0.77u to=1u
+  alterparam vpreset = $&vsettle
+  alterparam cstore = 100p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1.3857u 0.92u $tmax
+    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+end
+if attempt < 2
+  let vrfp = v(RFP)
+  let irfp = i(VIP)
+  let vrfn = v(RFN)
+  let irfn = i(VIN)
+  let vout = v(VOUT)
+  let pav = 0*time + pav_dbm
+  let rl = 0*time + rload
+  let cs = 0*time + 100e-12
+  wrdata function.dat vrfp irfp vrfn irfn vout pav rl cs
+  let written = 1
+end
+echo "points_planned = 1" > function_plan
+echo "points_written = $&written" >> function_plan
+echo "retries = $&retries" >> function_plan
+echo "record_stop = 1.3857e-6" >> function_plan
 .endc
 .end

@@ -4,6 +4,8 @@ WENDRA pce: whole macro from -18 to 0 dBm into 50 kOhm on 100 pF
 
 .param pav_dbm=-18 rload=50k cstore=5p vpreset=0.3
 .csparam rload={rload}
+* The kit's mismatch switch is 1 only in a mismatch sample.
+.csparam mismatch={MC_MM_SWITCH}
 
 XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
 VIP CP RFP 0
@@ -21,16 +23,24 @@ set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
 * Every other dB from -18 to 0 dBm, then the two levels beside the best of them, each settled
-* on 5 pF from a nearby level and then run for 600 cycles on 100 pF.
+* on 5 pF from a nearby level and then run for 600 cycles on 100 pF. A mismatch sample only
+* serves the peak, so it runs -18 to -12 dBm and the two levels beside the best.
+let coarse = 10
+if mismatch > 0
+  let coarse = 4
+end
 let best = -99
 let bestpce = 0
 set vbest = 0.3
+let planned = 0
+let written = 0
+let retries = 0
 let step = 0
-while step < 12
-  if step < 10
+while step < coarse + 2
+  if step < coarse
     let level = -18 + 2*step
   else
-    let level = best - 21 + 2*step
+    let level = best - 2*coarse - 1 + 2*step
     alterparam vpreset = $vbest
   end
   if level < -18
@@ -41,21 +51,54 @@ while step < 12
     let step = step + 1
     continue
   end
+  let planned = planned + 1
   alterparam pav_dbm = $&level
+
+* A run that stops short of its end is repeated once with a 10 ps step, and a point whose
+* runs both stop short is not written, which fails the post.
   alterparam cstore = 5p
-  reset
-  tran 40p 1u 0 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1u 0 $tmax
+    if abs(time[length(time)-1] - 1e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
   meas tran vsettle avg v(VOUT) from=0.77u to=1u
   set settled = $&vsettle
   alterparam vpreset = $settled
   alterparam cstore = 100p
-  reset
-  tran 40p 1.3857u 0.92u 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1.3857u 0.92u $tmax
+    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
+
   let pinst = v(RFP)*i(VIP) + v(RFN)*i(VIN)
   meas tran pin avg pinst from=0.9238u to=1.3857u
   meas tran vmean avg v(VOUT) from=0.9238u to=1.3857u
   let estimate = vmean*vmean/rload/pin
-  if step < 10
+  if step < coarse
     if estimate gt bestpce
       let bestpce = estimate
       let best = level
@@ -74,7 +117,12 @@ while step < 12
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
   wrdata pce_$&step vrfp irfp vrfn irfn vout pav rl cs vgp1 vgp2 vgate
+  let written = written + 1
   let step = step + 1
 end
+echo "points_planned = $&planned" > pce_plan
+echo "points_written = $&written" >> pce_plan
+echo "retries = $&retries" >> pce_plan
+echo "record_stop = 1.3857e-6" >> pce_plan
 .endc
 .end

@@ -32,20 +32,54 @@ set wr_vecnames
 save v(RFPS) v(RFNS) v(VOUTS) vips#branch vins#branch v(RFPF) v(RFNF) v(VOUTF) vipf#branch vinf#branch
 
 * both rectifiers in one transient, -20 to 0 dBm a dB apart
+* A run that stops short of its end is repeated once with a 10 ps step, and a level whose runs
+* both stop short is not written, which fails the post.
+let planned = 0
+let written = 0
+let retries = 0
 let step = 0
 while step < 21
   let level = -20 + step
+  let planned = planned + 1
   alterparam pav_dbm = $&level
   alterparam cstore = 3p
-  reset
-  tran 40p 1u 0 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1u 0 $tmax
+    if abs(time[length(time)-1] - 1e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
   meas tran settle_sb avg v(VOUTS) from=0.77u to=1u
   meas tran settle_fx avg v(VOUTF) from=0.77u to=1u
   alterparam preset_sb = $&settle_sb
   alterparam preset_fx = $&settle_fx
   alterparam cstore = 100p
-  reset
-  tran 40p 1.3857u 0.92u 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1.3857u 0.92u $tmax
+    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
   let pav = 0*time + level
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
@@ -61,7 +95,12 @@ while step < 21
   let irfn = i(VINF)
   let vout = v(VOUTF)
   wrdata fx_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let written = written + 1
   let step = step + 1
 end
+echo "points_planned = $&planned" > ratio_plan
+echo "points_written = $&written" >> ratio_plan
+echo "retries = $&retries" >> ratio_plan
+echo "record_stop = 1.3857e-6" >> ratio_plan
 .endc
 .end

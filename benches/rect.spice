@@ -21,18 +21,52 @@ set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
 * every 2 dB: settle on 5 pF from the last point's level, then 600 cycles on 100 pF
+* A run that stops short of its end is repeated once with a 10 ps step, and a point whose runs
+* both stop short is not written, which fails the post.
+let planned = 0
+let written = 0
+let retries = 0
 let step = 0
 while step < 7
   let level = -20 + 2*step
+  let planned = planned + 1
   alterparam pav_dbm = $&level
   alterparam cstore = 5p
-  reset
-  tran 40p 1u 0 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1u 0 $tmax
+    if abs(time[length(time)-1] - 1e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
   meas tran vsettle avg v(VOUT) from=0.77u to=1u
   alterparam vpreset = $&vsettle
   alterparam cstore = 100p
-  reset
-  tran 40p 1.3857u 0.92u 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1.3857u 0.92u $tmax
+    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    let step = step + 1
+    continue
+  end
   let vrfp = v(RFP)
   let irfp = i(VIP)
   let vrfn = v(RFN)
@@ -42,7 +76,12 @@ while step < 7
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
   wrdata rect_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let written = written + 1
   let step = step + 1
 end
+echo "points_planned = $&planned" > rect_plan
+echo "points_written = $&written" >> rect_plan
+echo "retries = $&retries" >> rect_plan
+echo "record_stop = 1.3857e-6" >> rect_plan
 .endc
 .end

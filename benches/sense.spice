@@ -28,6 +28,9 @@ let coarse = 0
 let refine = 0
 let lower = -99
 let upper = 99
+let planned = 0
+let written = 0
+let retries = 0
 let step = 0
 while step < 24
   if found = 0
@@ -42,15 +45,44 @@ while step < 24
   end
 
 * settle on 5 pF from the last level, then 600 cycles on 100 pF
+* A run that stops short of its end is repeated once with a 10 ps step. A level whose runs
+* both stop short ends the search unwritten, which fails the post.
+  let planned = planned + 1
   alterparam pav_dbm = $&level
   alterparam cstore = 5p
-  reset
-  tran 40p 1u 0 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1u 0 $tmax
+    if abs(time[length(time)-1] - 1e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    break
+  end
   meas tran vsettle avg v(VOUT) from=0.77u to=1u
   alterparam vpreset = $&vsettle
   alterparam cstore = 100p
-  reset
-  tran 40p 1.3857u 0.92u 40p
+  set tmax = 40p
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran 40p 1.3857u 0.92u $tmax
+    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+      break
+    end
+    let retries = retries + 1
+    set tmax = 10p
+    let attempt = attempt + 1
+  end
+  if attempt = 2
+    break
+  end
   meas tran vmean avg v(VOUT) from=0.9238u to=1.3857u
   let vrfp = v(RFP)
   let irfp = i(VIP)
@@ -61,6 +93,7 @@ while step < 24
   let rl = 0*time + rload
   let cs = 0*time + 100e-12
   wrdata sense_$&step vrfp irfp vrfn irfn vout pav rl cs
+  let written = written + 1
 
   if found = 0
     if vmean >= 1.0
@@ -78,5 +111,9 @@ while step < 24
   let step = step + 1
 end
 echo "refined_points = $&refine"
+echo "points_planned = $&planned" > sense_plan
+echo "points_written = $&written" >> sense_plan
+echo "retries = $&retries" >> sense_plan
+echo "record_stop = 1.3857e-6" >> sense_plan
 .endc
 .end

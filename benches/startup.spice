@@ -19,9 +19,31 @@ set wr_vecnames
 save v(VOUT) v(PG)
 
 * every node from zero but the bench reference, RF on at once
-tran 40p 5u 0 40p uic
-let vout = v(VOUT)
-let pg = v(PG)
-wrdata startup vout pg
+* A run that stops short of its end is repeated once with a 10 ps step, and the record is not
+* written if both stop short, which fails the post.
+let written = 0
+let retries = 0
+set tmax = 40p
+let attempt = 0
+while attempt < 2
+  reset
+  tran 40p 5u 0 $tmax uic
+  if abs(time[length(time)-1] - 5e-6) < 1e-12
+    break
+  end
+  let retries = retries + 1
+  set tmax = 10p
+  let attempt = attempt + 1
+end
+if attempt < 2
+  let vout = v(VOUT)
+  let pg = v(PG)
+  wrdata startup vout pg
+  let written = 1
+end
+echo "points_planned = 1" > startup_plan
+echo "points_written = $&written" >> startup_plan
+echo "retries = $&retries" >> startup_plan
+echo "record_stop = 5e-6" >> startup_plan
 .endc
 .end

@@ -31,9 +31,31 @@ set wr_vecnames
 save v(VOUT) v(LOAD)
 
 * 2.5 us to settle on the clamp and 1.5 us after each edge
-tran 40p 5.5u 0 40p
-let vout = v(VOUT)
-let load = v(LOAD)
-wrdata step.dat vout load
+* A run that stops short of its end is repeated once with a 10 ps step, and the record is not
+* written if both stop short, which fails the post.
+let written = 0
+let retries = 0
+set tmax = 40p
+let attempt = 0
+while attempt < 2
+  reset
+  tran 40p 5.5u 0 $tmax
+  if abs(time[length(time)-1] - 5.5e-6) < 1e-12
+    break
+  end
+  let retries = retries + 1
+  set tmax = 10p
+  let attempt = attempt + 1
+end
+if attempt < 2
+  let vout = v(VOUT)
+  let load = v(LOAD)
+  wrdata step.dat vout load
+  let written = 1
+end
+echo "points_planned = 1" > step_plan
+echo "points_written = $&written" >> step_plan
+echo "retries = $&retries" >> step_plan
+echo "record_stop = 5.5e-6" >> step_plan
 .endc
 .end

@@ -19,6 +19,9 @@ def figures(capsys):
 def copy_sweep(folder, steps=range(7)):
     for step in steps:
         shutil.copy(SWEEP / f"rect_{step}", folder / f"rect_{step}")
+    count = len(steps)
+    (folder / "rect_plan").write_text(
+        f"points_planned = {count}\npoints_written = {count}\nretries = 0\nrecord_stop = 5e-07\n")
 
 
 # The records hold 20 uW at the pins and PCE = 60% - 0.5% (P + 13.4 dBm)^2 from -20 to -8 dBm.
@@ -33,6 +36,8 @@ def test_peak_of_a_known_sweep(capsys):
     assert result["vout_at_peak_v"] == pytest.approx(vout, abs=1e-4)
     match = 0.7 * 20e-3 / 10 ** (-1.4) + 0.3 * 20e-3 / 10 ** (-1.2)
     assert result["match_at_peak_pct"] == pytest.approx(100 * match, abs=0.01)
+    assert result["points_planned"] == 7
+    assert result["retries"] == 0
 
 
 def test_sweep_without_records_fails(tmp_path):

@@ -1,3 +1,7 @@
+import glob
+import os
+import shutil
+
 import numpy as np
 import pytest
 
@@ -13,6 +17,11 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def write_plan(folder, name, count, stop, **extra):
+    figures = {"points_planned": count, "points_written": count, "retries": 0, "record_stop": stop, **extra}
+    (folder / f"{name}_plan").write_text("".join(f"{key} = {value!r}\n" for key, value in figures.items()))
+
+
 def startup_record(folder, pg_rise_us, glitch_us=None, stays_high=True):
     t = np.linspace(0, 5e-6, 5001)
     vout = 1.2 * (1 - np.exp(-t / 1e-6))
@@ -22,6 +31,7 @@ def startup_record(folder, pg_rise_us, glitch_us=None, stays_high=True):
     if glitch_us is not None:
         pg = np.where(np.abs(t - glitch_us * 1e-6) < 0.05e-6, vout, pg)
     write(folder / "startup", {"time": t, "vout": vout, "pg": pg})
+    write_plan(folder, "startup", 1, 5e-6)
 
 
 def figures(capsys):
@@ -73,6 +83,7 @@ def clamp_records(folder, settled_level):
         "time": t, "vrfp": zero, "vrfn": zero, "vout": level,
         "vgp1": level + 2.0, "vgp2": level, "vgate": 0.5 + zero,
     })
+    write_plan(folder, "clamp", 3, 4e-6, settled_stop=2e-6)
 
 
 def test_clamp_reads_the_peak_and_the_settled_rail(tmp_path, capsys):
@@ -119,6 +130,7 @@ def test_sense_interpolates_inside_the_last_bracket(tmp_path, capsys):
     for index, level in enumerate(levels):
         vout = 1.0 + 0.4 * (level + 12.05)
         sense_point(tmp_path / f"sense_{index}", level, vout, vout)
+    write_plan(tmp_path, "sense", len(levels), 600 / rf.FREQUENCY)
     rf.sense(str(tmp_path))
     result = figures(capsys)
     assert result["pav_dbm"] == pytest.approx(-12.05, abs=1e-3)
@@ -129,6 +141,7 @@ def test_drift_is_the_change_across_the_window(tmp_path, capsys):
     # VOUT rises by 10 mV over the last 200 cycles; the first and last 20 cycles sit 9 mV apart
     for index, level in enumerate([-14, -13, -12]):
         sense_point(tmp_path / f"sense_{index}", level, 0.85 + 0.1 * index, 0.85 + 0.1 * index + 0.03)
+    write_plan(tmp_path, "sense", 3, 600 / rf.FREQUENCY)
     rf.sense(str(tmp_path))
     result = figures(capsys)
     assert result["settle_drift_mv"] == pytest.approx(9.0, abs=0.05)
@@ -158,3 +171,58 @@ def test_rating_within_the_whole_sweep_says_so(capsys):
 def test_rating_over_at_the_bottom_fails():
     with pytest.raises(MeasurementError):
         rf.emit_rating([-6, -4, -2, 0], [2.0, 2.1, 2.2, 2.4])
+
+
+# SWEEP RECORDS
+# Seven points from -20 to -8 dBm with 20 uW at the pins and PCE = 60% - 0.5% (P + 14 dBm)^2.
+
+SWEEPS = os.path.join(os.path.dirname(__file__), "cases", "pce_sweep")
+
+
+def test_complete_sweep_reads_its_peak(capsys):
+    rf.pce(os.path.join(SWEEPS, "complete"))
+    result = figures(capsys)
+    assert result["peak_pce_pct"] == pytest.approx(60.0, abs=1e-3)
+    assert result["peak_pav_dbm"] == -14
+    assert result["pce_m20dbm_pct"] == pytest.approx(42.0, abs=1e-3)
+    assert result["points_planned"] == 7
+    assert result["settle_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_middle_point_fails():
+    with pytest.raises(MeasurementError, match="planned 7"):
+        rf.pce(os.path.join(SWEEPS, "missing"))
+
+
+def test_truncated_point_fails():
+    with pytest.raises(MeasurementError, match="short of its run's end"):
+        rf.pce(os.path.join(SWEEPS, "truncated"))
+
+
+def test_creeping_point_fails():
+    with pytest.raises(MeasurementError, match="creeps by 50.0 mV"):
+        rf.pce(os.path.join(SWEEPS, "creeping"))
+
+
+def test_deck_that_wrote_fewer_points_than_it_meant_fails(tmp_path):
+    for path in glob.glob(os.path.join(SWEEPS, "complete", "pce_*")):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "pce_plan").write_text("points_planned = 8\npoints_written = 7\nretries = 2\nrecord_stop = 1.3857e-6\n")
+    with pytest.raises(MeasurementError, match="wrote 7 of the 8"):
+        rf.pce(str(tmp_path))
+
+
+def test_plan_with_an_unreadable_line_fails(tmp_path):
+    for path in glob.glob(os.path.join(SWEEPS, "complete", "pce_*")):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "pce_plan").write_text("points_planned = 7\npoints_written = 7\nretries = two\nrecord_stop = 1.3857e-6\n")
+    with pytest.raises(MeasurementError):
+        rf.pce(str(tmp_path))
+
+
+def test_best_point_at_the_end_of_the_sweep_fails(tmp_path):
+    for step in range(4):
+        shutil.copy(os.path.join(SWEEPS, "complete", f"pce_{step}"), tmp_path)
+    write_plan(tmp_path, "pce", 4, 1.3857e-6)
+    with pytest.raises(MeasurementError, match="end of the sweep"):
+        rf.pce(str(tmp_path))

@@ -36,6 +36,7 @@ def settling(excess, tau):
 def load_case(directory, name="step_lead.dat"):
     path = directory / DATA_FILE
     shutil.copy(os.path.join(CASES, name), path)
+    shutil.copy(os.path.join(CASES, "step_plan"), directory / "step_plan")
     return path
 
 
@@ -81,7 +82,7 @@ def test_post_prints_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     assert set(printed) == {"vout_100k_v", "vout_50k_v", "vout_back_v", "down_under_mv", "down_settle_ns",
-                            "up_over_mv", "up_settle_ns"}
+                            "up_over_mv", "up_settle_ns", "points_planned", "retries"}
     assert printed["down_settle_ns"] == pytest.approx(1e9 * settling(DOWN_EXCESS, DOWN_TAU), rel=0.03)
 
 

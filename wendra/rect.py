@@ -7,7 +7,7 @@ from wendra.measure import emit
 
 
 def rect(folder):
-    points, _ = rf.sweep(folder, "rect_*")
+    points, _ = rf.sweep(folder, "rect")
     powers = rf.column(points, "pav_dbm")
     efficiencies = 100 * rf.column(points, "pce")
 
@@ -19,6 +19,7 @@ def rect(folder):
     emit("match_at_peak_pct", 100 * measure.interpolate(powers, rf.column(points, "match"), where))
     for point in points:
         emit(f"pce_{rf.tag(point['pav_dbm'])}_pct", 100 * point["pce"])
+    rf.emit_plan(rf.read_plan(folder, "rect"))
 
 
 def main(argv):

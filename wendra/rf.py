@@ -15,6 +15,44 @@ DRIFT_CYCLES = 20
 COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
 STRESS_COLUMNS = ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"]
 OXIDE_RATING_V = 1.95
+CREEP_BOUND_V = 0.010  # a point whose VOUT moves more across its averaged window was preset wrong
+STOP_TOLERANCE = 1e-12
+PLAN_NAMES = ["points_planned", "points_written", "retries", "record_stop"]
+
+
+# WHAT A DECK WROTE
+
+def read_plan(folder, name):
+    """The plan that a deck writes after its runs: the points it meant to write, the points it
+    wrote, how many runs it repeated, and where its records stop. Fails unless every point was written."""
+    path = os.path.join(folder, f"{name}_plan")
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"{name}: the deck wrote no plan of its points: {error}") from error
+    plan = {}
+    for line in lines:
+        figures = measure.parse_figures(line)
+        if len(figures) != 1:
+            raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
+        plan.update(figures)
+    missing = [key for key in PLAN_NAMES if key not in plan]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    planned, written = plan["points_planned"], plan["points_written"]
+    if planned < 1 or written != planned:
+        raise MeasurementError(f"{name}: the deck wrote {written:g} of the {planned:g} points it meant to write")
+    return plan
+
+
+def checked_table(path, names, stop):
+    """A point's record, which must run to the deck's stop time."""
+    table = measure.read_table(path, names)
+    end = float(table["time"][-1])
+    if abs(end - stop) > STOP_TOLERANCE:
+        raise MeasurementError(f"{path} ends at {end:.6g} s, short of its run's end at {stop:.6g} s")
+    return table
 
 
 # ONE OPERATING POINT
@@ -37,6 +75,10 @@ def point_of(table):
     vout = measure.average(t, table["vout"], start, stop)
     edge = DRIFT_CYCLES / FREQUENCY
     drift = measure.average(t, table["vout"], stop - edge, stop) - measure.average(t, table["vout"], start, start + edge)
+    if abs(drift) > CREEP_BOUND_V:
+        raise MeasurementError(
+            f"VOUT creeps by {1e3 * drift:.1f} mV across the averaged window at {pav_dbm:g} dBm, "
+            f"more than {1e3 * CREEP_BOUND_V:g} mV: the point is not settled")
     return {
         "pav_dbm": pav_dbm,
         "p_pins": p_pins,
@@ -48,20 +90,29 @@ def point_of(table):
     }
 
 
-def sweep(folder, pattern, names=COLUMNS):
-    """Operating points of a sweep in rising available power, with the tables they came from."""
-    paths = sorted(glob.glob(os.path.join(folder, pattern)))
-    if not paths:
-        raise MeasurementError(f"no {pattern} in {folder}")
-    tables = [measure.read_table(path, names) for path in paths]
+def sweep(folder, prefix, names=COLUMNS, plan=None):
+    """Operating points of a sweep in rising available power, with the tables they came from.
+
+    The deck's plan (by default the one named after the prefix) gives how many points there
+    must be and where each record stops."""
+    plan = read_plan(folder, plan or prefix)
+    paths = sorted(glob.glob(os.path.join(folder, f"{prefix}_[0-9]*")))
+    if len(paths) != plan["points_planned"]:
+        raise MeasurementError(f"{len(paths)} {prefix} records in {folder}, where the deck planned {plan['points_planned']:g}")
+    tables = [checked_table(path, names, plan["record_stop"]) for path in paths]
     points = [point_of(table) for table in tables]
     order = np.argsort([point["pav_dbm"] for point in points], kind="stable")
     points = [points[k] for k in order]
     tables = [tables[k] for k in order]
     powers = [point["pav_dbm"] for point in points]
     if len(set(powers)) != len(powers):
-        raise MeasurementError(f"{pattern} repeats an available power")
+        raise MeasurementError(f"{prefix} repeats an available power")
     return points, tables
+
+
+def emit_plan(plan):
+    emit("points_planned", plan["points_planned"])
+    emit("retries", plan["retries"])
 
 
 def column(points, key):
@@ -71,19 +122,23 @@ def column(points, key):
 # BENCHES
 
 def function(folder):
-    point = operating_point(os.path.join(folder, "function.dat"))
+    plan = read_plan(folder, "function")
+    point = point_of(checked_table(os.path.join(folder, "function.dat"), COLUMNS, plan["record_stop"]))
     emit("vout_v", point["vout"])
     emit("pce_pct", 100 * point["pce"])
     emit("match_eff_pct", 100 * point["match"])
     emit("p_pins_uw", 1e6 * point["p_pins"])
     emit("vout_drift_mv", 1e3 * point["drift"])
+    emit_plan(plan)
 
 
 def pce(folder):
-    points, tables = sweep(folder, "pce_*", COLUMNS + STRESS_COLUMNS)
+    points, tables = sweep(folder, "pce", COLUMNS + STRESS_COLUMNS)
     powers = column(points, "pav_dbm")
     efficiencies = 100 * column(points, "pce")
     where, best = measure.peak(powers, efficiencies)
+    if where in (powers[0], powers[-1]):
+        raise MeasurementError(f"the best point, {where:g} dBm, lies at the end of the sweep")
     emit("peak_pce_pct", best)
     emit("peak_pav_dbm", where)
     emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
@@ -92,15 +147,17 @@ def pce(folder):
     emit_drift(points)
     stresses = emit_stress(tables)
     emit_rating(powers, [max(stress.values()) for stress in stresses])
+    emit_plan(read_plan(folder, "pce"))
 
 
 def sense(folder):
-    points, _ = sweep(folder, "sense_*")
+    points, _ = sweep(folder, "sense")
     powers = column(points, "pav_dbm")
     emit("pav_dbm", measure.level_crossing(powers, column(points, "vout"), 1.0))
     above = int(np.nonzero(column(points, "vout") >= 1.0)[0][0])
     emit("bracket_db", powers[above] - powers[above - 1])
     emit_drift(points)
+    emit_plan(read_plan(folder, "sense"))
 
 
 def emit_drift(points):
@@ -109,8 +166,8 @@ def emit_drift(points):
 
 
 def ratio(folder):
-    peer, _ = sweep(folder, "fx_*")
-    own, _ = sweep(folder, "sb_*")
+    peer, _ = sweep(folder, "fx", plan="ratio")
+    own, _ = sweep(folder, "sb", plan="ratio")
     peer_powers = column(peer, "pav_dbm")
     peer_pce = column(peer, "pce")
     peer_peak, _ = measure.vertex(peer_powers, peer_pce)
@@ -121,29 +178,35 @@ def ratio(folder):
     emit("peer_peak_pce_pct", 100 * measure.peak(peer_powers, peer_pce)[1])
     emit("own_peak_pce_pct", 100 * measure.peak(column(own, "pav_dbm"), column(own, "pce"))[1])
     emit("own_pce_at_6db_pct", 100 * own_pce)
+    emit_plan(read_plan(folder, "ratio"))
 
 
 def clamp(folder):
+    plan = read_plan(folder, "clamp")
+    if "settled_stop" not in plan:
+        raise MeasurementError("the clamp plan lacks settled_stop")
     tables = []
     peaks = []
     for storage, suffix in (("100p", ""), ("20p", "_20p")):
-        table = measure.read_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS)
+        table = checked_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS, plan["record_stop"])
         t = table["time"]
         peaks.append(float(np.max(table["vout"])))
         start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
         emit(f"vout_end{suffix}_v", measure.average(t, table["vout"], start, stop))
         tables.append(table)
-    settled = measure.read_table(os.path.join(folder, "clamp_settled"), ["time"] + STRESS_COLUMNS)
+    settled = checked_table(os.path.join(folder, "clamp_settled"), ["time"] + STRESS_COLUMNS, plan["settled_stop"])
     start, stop = measure.last_cycles(settled["time"], AVERAGED_CYCLES, FREQUENCY)
     level = measure.average(settled["time"], settled["vout"], start, stop)
     emit("vout_settled_v", level)
     emit("vout_max_v", max(peaks[0], level))
     emit("vout_max_20p_v", max(peaks[1], level))
     emit_stress(tables)
+    emit_plan(plan)
 
 
 def startup(folder):
-    table = measure.read_table(os.path.join(folder, "startup"), ["time", "vout", "pg"])
+    plan = read_plan(folder, "startup")
+    table = checked_table(os.path.join(folder, "startup"), ["time", "vout", "pg"], plan["record_stop"])
     t = table["time"]
     margin = table["pg"] - 0.5 * table["vout"]
     rises = measure.crossings(t, margin, 0.0, "rise")
@@ -154,6 +217,7 @@ def startup(folder):
     emit("t_pgood_us", 1e6 * rise)
     emit("pg_rises", len(rises))
     emit("vout_at_pgood_v", measure.value_at(t, table["vout"], rise))
+    emit_plan(plan)
 
 
 def tag(pav_dbm):

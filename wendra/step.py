@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wendra import measure
+from wendra import measure, rf
 from wendra.rf import FREQUENCY
 from wendra.measure import MeasurementError, emit
 
@@ -96,7 +96,8 @@ def response(t, vout, edge, stop, falling):
 # RUN FOLDER
 
 def measure_step(directory):
-    table = measure.read_table(os.path.join(directory, DATA_FILE), COLUMNS)
+    plan = rf.read_plan(directory, "step")
+    table = rf.checked_table(os.path.join(directory, DATA_FILE), COLUMNS, plan["record_stop"])
     added, removed = edges(table["time"], table["load"])
     t, vout = cycle_average(table["time"], table["vout"])
 
@@ -115,6 +116,8 @@ def measure_step(directory):
         "down_settle_ns": 1e9 * down_time,
         "up_over_mv": 1e3 * over,
         "up_settle_ns": 1e9 * up_time,
+        "points_planned": plan["points_planned"],
+        "retries": plan["retries"],
     }
 
 

@@ -1,0 +1,105 @@
+WENDRA directions: whole macro swept up from 0 V and down from the clamp level, 50 kOhm on 100 pF
+.include benches/board.spice
+.include spice/wendra.spice
+
+.param pav_dbm=-20 rload=50k cstore=5p vpreset=0
+.csparam rload={rload}
+
+XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
+VIP CP RFP 0
+VIN CN RFN 0
+XPAD RFP RFN 0 wendra_pads
+XDUT RFP RFN VOUT VREF PG 0 wendra
+VREF VREF 0 {vref}
+XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
+.ic v(VOUT)={vpreset}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
+
+* Every 2 dB from -20 to 0 dBm, first upwards with the first level started from 0 V, then
+* downwards with 0 dBm started from the clamp level. Each level settles on 5 pF from the level
+* before it in its own direction and then runs 600 cycles on 100 pF, as in the pce bench.
+* A run that stops short of its end is repeated once with a 10 ps step, and a point whose runs
+* both stop short is not written, which fails the post.
+let levels = 11
+let planned = 0
+let written = 0
+let retries = 0
+let direction = 0
+while direction < 2
+  if direction = 0
+    set name = up
+    alterparam vpreset = 0
+  else
+    set name = down
+    alterparam vpreset = 1.75
+  end
+  let step = 0
+  while step < levels
+    if direction = 0
+      let level = -20 + 2*step
+    else
+      let level = -2*step
+    end
+    let planned = planned + 1
+    alterparam pav_dbm = $&level
+    alterparam cstore = 5p
+    set tmax = 40p
+    let attempt = 0
+    while attempt < 2
+      reset
+      tran 40p 1u 0 $tmax
+      if abs(time[length(time)-1] - 1e-6) < 1e-12
+        break
+      end
+      let retries = retries + 1
+      set tmax = 10p
+      let attempt = attempt + 1
+    end
+    if attempt = 2
+      let step = step + 1
+      continue
+    end
+    meas tran vsettle avg v(VOUT) from=0.77u to=1u
+    alterparam vpreset = $&vsettle
+    alterparam cstore = 100p
+    set tmax = 40p
+    let attempt = 0
+    while attempt < 2
+      reset
+      tran 40p 1.3857u 0.92u $tmax
+      if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+        break
+      end
+      let retries = retries + 1
+      set tmax = 10p
+      let attempt = attempt + 1
+    end
+    if attempt = 2
+      let step = step + 1
+      continue
+    end
+    let vrfp = v(RFP)
+    let irfp = i(VIP)
+    let vrfn = v(RFN)
+    let irfn = i(VIN)
+    let vout = v(VOUT)
+    let pav = 0*time + level
+    let rl = 0*time + rload
+    let cs = 0*time + 100e-12
+    wrdata {$name}_$&step vrfp irfp vrfn irfn vout pav rl cs
+    let written = written + 1
+    let step = step + 1
+  end
+  let direction = direction + 1
+end
+echo "points_planned = $&planned" > directions_plan
+echo "points_written = $&written" >> directions_plan
+echo "retries = $&retries" >> directions_plan
+echo "record_stop = 1.3857e-6" >> directions_plan
+.endc
+.end
