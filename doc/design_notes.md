@@ -63,6 +63,8 @@ Failures met while designing, each with its cause and fix.
 - **A 10 mV settling band read zero at every corner in the load-step bench**, because the clamp holds the 100 to 50 kOhm step to 8 to 11 mV while the RF ripple on VOUT is about 11 mV peak to peak. The step post averages VOUT over one RF period and settles to a 1 mV band. The step settles in 180 to 230 ns with 2 to 2.4 mV of overshoot and no ringing, in line with the loop bench's 91 to 99 deg of phase margin at the time (`signoff sim` at tt, ss_cold and ff_hot, 2026-12-24, with the limiter's earlier two-diode stack).
 - **A mismatch sample of the pce bench stopped with "Timestep too small" at the coil node** (sample 5 at tt, 0 dBm, `signoff run` on 2026-12-24). Damping the trapezoidal rule with xmu = 0.4 cleared it but lowered VOUT at -10 dBm at tt from 1.218 to 1.081 V, because numerical damping acts as loss in the high-Q match, and Gear integration is damped the same way. A gmin of 1e-11 S cleared the failing run and left the function figures unchanged to the last digit, so every configuration sets it.
 - **The pce bench's 19 points per run set the CI time**, eleven runs of it with the mismatch samples. It now runs every other dB from -18 to 0 dBm and then the two levels beside the best of them, 12 points, and the peak at tt is unchanged (66.91% at -16 dBm).
+- **A failed transient inside a sweep passed silently.** At ff, 70 C, resistors and caps high a 1 dB upward sweep stopped with "Timestep too small" at -19 dBm, the failed `meas` left the preset at 0 V, and the next point started from 0 V and read 0.139 V against 0.472 V from above. ngspice goes on with the loop after such a stop, and the posts took whatever records existed. Every RF deck now compares the last time point of each run with its stop time, repeats a run that stops short once with a 10 ps maximum step, writes no record for a point whose runs both stop short, and ends by writing a plan (points meant, points written, runs repeated, the records' stop time). The posts fail when the plan is missing or short of points, when a record does not reach its stop time, and when VOUT creeps by more than 10 mV across the averaged window. The creep bound sits well above what settled points show (at most 2.6 mV over the pce points at tt, `signoff sim` of the pce bench on 2026-12-24) and far below the 0.33 V of a point started from 0 V. The retried runs are printed as `retries`.
+- **A mismatch sample of the pce bench ran all twelve points** although its row reads only the peak. A sample now runs -18 to -12 dBm and the two levels beside the best (six points), which leaves the peak of sample 2 at tt at 66.44%, as in the CI run of 296ad14 (`signoff sim` of the pce bench with two samples, 2026-12-24). The post fails if the best point lies at either end of what was swept.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
 
 ## Model
