@@ -26,9 +26,6 @@ save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 * A run that stops short of its end is repeated once with a 10 ps step, and a point whose runs
 * both stop short is not written, which fails the post.
 let levels = 11
-let planned = 0
-let written = 0
-let retries = 0
 let direction = 0
 while direction < 2
   if direction = 0
@@ -38,6 +35,9 @@ while direction < 2
     set name = down
     alterparam vpreset = 1.75
   end
+  let planned = 0
+  let written = 0
+  let retries = 0
   let step = 0
   while step < levels
     if direction = 0
@@ -95,11 +95,11 @@ while direction < 2
     let written = written + 1
     let step = step + 1
   end
+  echo "points_planned = $&planned" > {$name}_plan
+  echo "points_written = $&written" >> {$name}_plan
+  echo "retries = $&retries" >> {$name}_plan
+  echo "record_stop = 1.3857e-6" >> {$name}_plan
   let direction = direction + 1
 end
-echo "points_planned = $&planned" > directions_plan
-echo "points_written = $&written" >> directions_plan
-echo "retries = $&retries" >> directions_plan
-echo "record_stop = 1.3857e-6" >> directions_plan
 .endc
 .end

@@ -22,8 +22,8 @@ NAMES = ["corner", "pav_dbm", "vout_up_v", "vout_down_v", "difference_mv", "pce_
 
 def pairs(folder):
     """Rows of both directions at equal available power."""
-    up, _ = rf.sweep(folder, "up", plan="directions")
-    down, _ = rf.sweep(folder, "down", plan="directions")
+    up, _ = rf.sweep(folder, "up")
+    down, _ = rf.sweep(folder, "down")
     if rf.column(up, "pav_dbm").tolist() != rf.column(down, "pav_dbm").tolist():
         raise MeasurementError("the two directions do not hold the same levels")
     return [
@@ -54,7 +54,7 @@ def post(folder):
     for row in rows:
         emit(f"vout_up_{rf.tag(row['pav_dbm'])}_v", row["vout_up"])
         emit(f"vout_down_{rf.tag(row['pav_dbm'])}_v", row["vout_down"])
-    rf.emit_plan(rf.read_plan(folder, "directions"))
+    emit("retries", sum(rf.read_plan(folder, name)["retries"] for name in ("up", "down")))
 
 
 # RECORD
@@ -123,7 +123,7 @@ def record(runs, output):
     for corner in CORNERS:
         folder = run_folder(runs, corner)
         table[corner] = pairs(folder)
-        retries += int(rf.read_plan(folder, "directions")["retries"])
+        retries += sum(int(rf.read_plan(folder, name)["retries"]) for name in ("up", "down"))
     os.makedirs(output, exist_ok=True)
     write_table(os.path.join(output, TABLE_FILE), table)
     commit, changes = sweep.commit_state(output)
