@@ -26,16 +26,22 @@ XB2N ABOVE BELOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0
 XB2P ABOVE BELOW VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REFERENCE WATCH
-XMW1 WATCH VREF TAP TAP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; own well, low leak off TAP
-XMW2 WATCH VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; beats XMW1 at 1.95 V
-XMW3 REFOK WATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reads VOUT/2 as high
-XMW4 REFOK WATCH VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW5 REFLOST REFOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMW6 REFLOST REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW1 WATCH VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VREF present
+XCW WATCH VOUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; WATCH rides VOUT up
+XMW2 LEAK VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; off, 2.5x XMW1
+XMW3 LEAK LEAK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW4 WATCH LEAK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 4x XMW3
+XMW5 REFOK WATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW6 REFOK WATCH VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW7 REFLOST REFOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW8 REFLOST REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* XMW1 takes its supply from TAP, so it draws nothing while VREF sits near TAP, and WATCH
-* rises to about VOUT/2 when VREF is absent. REFLOST gives the full swing that ARMED needs
-* to stay down against leakage at ff_hot.
+* WATCH sits at VOUT without VREF and at VSS with it, so REFOK and REFLOST read full
+* levels. Both states are set by two nfets of one type: XMW1 on VREF against ten times the
+* off current of XMW2, which XMW3 and XMW4 mirror onto WATCH. That current is only pA at
+* 0 C, so XCW carries WATCH up with VOUT while the rail ramps. At start-up XMW1 pulls it
+* down long before VOUT reaches 0.9 V. At 1.0 V WATCH reads VREF as present above 0.14 to
+* 0.29 V over the corners.
 
 * ARMING
 XGNA ARMGATE BELOW GATESTACK VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
