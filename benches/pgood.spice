@@ -45,9 +45,9 @@ XCMPNOREF VNOREF REFNOREF TAPNOREF PGNOREF PGBNOREF 0 wendra_pgcomp
 CLNOREF PGNOREF 0 20f
 
 * Two mismatch samples at tt found an operating point with VSLOW at -1.15 V, a false solution
-* of the res_xhigh_po divider that a nodeset did not prevent. Both rails are held at zero
-* for the operating point.
-.ic v(VSLOW)=0 v(VNOREF)=0
+* of the res_xhigh_po divider that a nodeset did not prevent, and fs at 70 C found one with
+* VRAMP at -1.54 V and TAP at 7 kV. Every rail is held at zero for the operating point.
+.ic v(VRAMP)=0 v(VLATE)=0 v(VSLOW)=0 v(VNOREF)=0
 
 .control
 set num_threads=1
