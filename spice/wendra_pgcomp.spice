@@ -38,10 +38,11 @@ XMW8 REFLOST REFOK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 
 
 * WATCH sits at VOUT without VREF and at VSS with it, so REFOK and REFLOST read full
 * levels. Both states are set by two nfets of one type: XMW1 on VREF against ten times the
-* off current of XMW2, which XMW3 and XMW4 mirror onto WATCH. That current is only pA at
-* 0 C, so XCW carries WATCH up with VOUT while the rail ramps. At start-up XMW1 pulls it
-* down long before VOUT reaches 0.9 V. At 1.0 V WATCH reads VREF as present above 0.14 to
-* 0.29 V over the corners.
+* off current of XMW2, which XMW3 and XMW4 mirror onto WATCH. That current is about 0.1 nA
+* at ss_cold, so XCW carries WATCH up with VOUT while the rail ramps. At start-up XMW1 pulls
+* it down long before VOUT reaches 0.9 V. At 1.0 V WATCH reads VREF as present above 0.14 to
+* 0.29 V over the corners. A VREF lost while PG is high drops PG after about 0.1 ms at tt
+* and ss_cold, and after 4 us at ff_hot.
 
 * ARMING
 XGNA ARMGATE BELOW GATESTACK VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
