@@ -50,6 +50,11 @@ Failures met while designing, each with its cause and fix.
 
 - **At fs, 0 C the reference watch fails three ways** (pgood bench at the range crossings, `signoff sim`, 2026-12-24): PG pulses high with VREF at 0 while VOUT climbs through 0.84 V (late copy, every res/cap pairing), and on a slow ramp to 1.95 V with VREF present PG drops at 1.76 to 1.86 V. At fs, 70 C a slow ramp with VREF at 0 gives a pulse at 0.61 to 0.64 V. The inverter behind the watch reads WATCH (about VOUT/2) as low against its fast pfet, and at the top of the rail XMW1 lifts WATCH with TAP near 1.1 V. The pgood bench now ramps a copy to 1.95 V and back (pg_top_held) and one with VREF at 0 (pg_noref_low), and the three fs cases are rows of signoff/crossings.toml. Not fixed yet.
 - **A mended watch cleared the fs cases but lost start-up at ss.** REFOK pulled up through a half copy of the comparator's bias (2/4, with XMW3 at 4 um), and XMW8 in series below XMW1 with its body on VOUT, held every pgood row at every crossing and at the locked corners. At ss, 0 C with low resistance and cap low VOUT passed 0.9 V by 0.6 us, REFOK rose only after BELOW had fallen, the fast arming window was missed, and PG stayed low for 5 us (crossing configuration, startup bench). A full copy with XMW3 at 8 um lost start-up at ss_cold as well. The comparator is back to its earlier watch. A 0.42/4 copy and XMW3 at 12 um had also missed start-up at ss_cold.
+- **The reference watch now holds WATCH at a full rail** (pgood, startup and idle benches with `signoff sim` on 2026-12-24). WATCH is pulled down by an nfet with its gate on VREF (XMW1) against ten times the off current of a like nfet with its gate on VSS (XMW2), mirrored onto WATCH by a 1:4 pfet pair, so the decision compares two nfets of one type and no level rests on an nfet-to-pfet ratio. WATCH sits at VOUT with VREF absent and at VSS with VREF present, and REFOK and REFLOST are plain inverters driven by full levels. A 3 x 3 um MIM carries WATCH up with VOUT while the rail ramps. Every pgood row now holds at the locked corners and at the four pgood crossings, including the three fs cases (rise_v 0.8971 to 0.9002 V, hyst_v 0.0998 to 0.1030 V), PG rises 0.51 to 0.67 us into start-up at the locked corners and the four cap pairings, and the idle current is 0.836 uA at tt.
+- **Two mended watches failed before it** (scratch decks on the schematic run with ngspice, 2026-12-24). A pull-up copied from the comparator's mirror read VREF as present while VOUT ramped, because the mirror lags the rail, and missed start-up at ss, 0 C, cap low (REFOK still at 0.53 V at 0.7 us). A separate sense branch with positive feedback onto XMW1 locked into "present" at fs, 70 C, because the fast pfet's leakage lifted REFOK at low VOUT.
+- **A VREF lost while PG is high is now seen slowly.** PG drops about 0.1 ms after VREF falls to 0 at tt and ss_cold and 3.5 us at ff_hot, against 0.1 us with the old watch (scratch deck, VREF stepped from 0.45 V to 0 at VOUT = 1.2 V). The watch's pull-up is ten off currents of an nfet, which is what keeps it free of the n/p skew. No row covers this case.
+- **With the new watch the pgood bench met a false divider operating point at fs, 70 C** (VRAMP at -1.54 V, TAP near 7 kV), which the post refused. The bench now holds all four rails at zero for the operating point.
+- **pg_top_held reads 0 in some mismatch samples** (sample 7 at tt, ss_cold and ff_hot, and sample 3 at ss_cold, `signoff sim` of the pgood bench with 8 samples). The check compares the slow copy with the ramp copy, whose devices draw their own mismatch, against a 20 mV tolerance, and in those samples the two copies' thresholds sit 22 to 40 mV apart while the slow copy's hysteresis is normal (0.102 to 0.115 V) and PG does not drop early. No row judges pg_top_held over samples.
 - **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider, so XMW1 keeps its own well.
 - **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
 - **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet.
