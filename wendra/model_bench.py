@@ -9,6 +9,9 @@ from wendra import extract, measure, model, rf
 from wendra.measure import MeasurementError, emit
 
 FUNCTION_DECK = "benches/function.spice"
+START_DECK = "benches/model_start.spice"
+START_COLUMNS = ["time", "vout", "pav", "rl"]
+START_CYCLES = 100
 COMPARE_DBM = -10.0
 COMPARE_OHMS = 50e3
 RANGE_POWERS = np.round(np.arange(-25.0, 5.0001, 0.1), 3)
@@ -24,8 +27,8 @@ def environment():
 
 
 def blocks(folder, header, netlist):
-    extract.run_blocks(folder, header, netlist)
-    return extract.write_records(folder)
+    retries = extract.run_blocks(folder, header, netlist)
+    return extract.write_records(folder), retries
 
 
 def transistor_point(folder, header, netlist):
@@ -40,6 +43,21 @@ def transistor_point(folder, header, netlist):
     if abs(point["pav_dbm"] - COMPARE_DBM) > 1e-9 or abs(float(table["rl"][-1]) - COMPARE_OHMS) > 1e-6:
         raise MeasurementError("the function deck no longer runs the comparison point")
     return point
+
+
+def start_point(folder, header, netlist):
+    """VOUT that the whole macro reaches from zero at the comparison point, and its creep
+    between the last two windows of START_CYCLES."""
+    extract.simulate("model_start", START_DECK, folder, header, netlist)
+    table = measure.read_table(os.path.join(folder, "model_start.dat"), START_COLUMNS)
+    if abs(float(table["pav"][-1]) - COMPARE_DBM) > 1e-9 or abs(float(table["rl"][-1]) - COMPARE_OHMS) > 1e-6:
+        raise MeasurementError("the start deck no longer runs the comparison point")
+    t = table["time"]
+    start, stop = measure.last_cycles(t, START_CYCLES, rf.FREQUENCY)
+    window = stop - start
+    vout = measure.average(t, table["vout"], start, stop)
+    before = measure.average(t, table["vout"], start - window, start)
+    return vout, vout - before
 
 
 def emit_parameters(macro, point):
@@ -59,8 +77,9 @@ def emit_parameters(macro, point):
 
 def bench():
     folder, header, netlist = environment()
-    records = blocks(folder, header, netlist)
+    records, retries = blocks(folder, header, netlist)
     macro = model.load(records)
+    emit("core_retries", retries)
 
     # agreement with the transistors at -10 dBm into 50 kOhm, limiter and monitor in place
     transistors = transistor_point(folder, header, netlist)
@@ -75,6 +94,12 @@ def bench():
     emit("ripple_model_mv", 1e3 * own["ripple"])
     emit("ripple_transistor_mv", 1e3 * transistors["ripple"])
     emit("solutions", own["solutions"])
+
+    # the model's rule of the point reached from zero, against the transistors from zero
+    start, creep = start_point(folder, header, netlist)
+    emit("vout_start_transistor_v", start)
+    emit("vout_start_creep_mv", 1e3 * creep)
+    emit("start_error_mv", 1e3 * abs(own["vout"] - start))
     emit_parameters(macro, own)
 
     # dynamic range at 50 kOhm with the limiter disconnected
@@ -90,7 +115,9 @@ def bench():
 def parameters():
     """Block runs alone, for the full sweep: the records and the match's parameters."""
     folder, header, netlist = environment()
-    macro = model.load(blocks(folder, header, netlist))
+    records, retries = blocks(folder, header, netlist)
+    macro = model.load(records)
+    emit("core_retries", retries)
     emit("rectifier_points", macro.rectifier.forward_ohms.size)
     emit("coil_nh", 1e9 * macro.match.coil_henry)
     emit("coil_q", macro.match.coil_q)
