@@ -63,6 +63,22 @@ def test_resistive_input_match_efficiency_follows_the_coil_q():
     assert efficiency == pytest.approx(1 - OMEGA * 335e-9 / 30 / 50, rel=1e-9)
 
 
+# SEVERAL OPERATING POINTS
+
+def test_three_crossings_settle_at_the_lowest_from_zero():
+    # the 1 mA aux step from 0.45 to 0.5 V holds VOUT under it; the step ends at 0.7 V
+    point = macro("three_crossings").solve(-6, 50e3)
+    assert point["solutions"] == 3
+    assert 0.45 < point["vout"] < 0.5
+    assert point["i_aux"] > point["vout"] / 50e3
+
+
+def test_without_the_step_the_same_rectifier_settles_above_it():
+    point = macro("resistive_path").solve(-6, 50e3)
+    assert point["solutions"] == 1
+    assert point["vout"] > 0.7
+
+
 # DYNAMIC RANGE
 
 def curve(powers, efficiencies):
@@ -147,3 +163,60 @@ def test_core_point_splits_a_known_output_current():
     assert i_forward == pytest.approx(2e-6 * share, rel=1e-3)
     assert i_reverse == pytest.approx(-2e-6 * (1 - share), rel=1e-3)
     assert admittance == pytest.approx(0.5e-3, rel=1e-4)
+
+
+# BLOCK RUN CHECKS
+
+PLAN = "rails_planned = 2\nrails_written = 2\nretries = 1\n"
+
+
+def core_folder(tmp_path, plan=PLAN, samples=1200, records=32):
+    time = np.arange(samples) * 40e-12
+    lines = ["tw vrfp vrfn irfp irfn iout excess vout"]
+    lines += [f"{t:.6e} 0 0 0 0 0 0.1 0.5" for t in time]
+    for index in range(records):
+        (tmp_path / f"core_{index}").write_text("\n".join(lines) + "\n")
+    if plan is not None:
+        (tmp_path / "core_plan").write_text(plan)
+    return tmp_path
+
+
+def test_core_plan_reads_its_counts(tmp_path):
+    assert extract.core_plan(str(core_folder(tmp_path))) == {"rails_planned": 2, "rails_written": 2, "retries": 1}
+
+
+@pytest.mark.parametrize("plan", [None, "rails_planned = 2\nrails_written = 1\nretries = 1\n", "rails_planned = 2\n"])
+def test_core_plan_missing_or_short_fails(tmp_path, plan):
+    with pytest.raises(MeasurementError):
+        extract.core_plan(str(core_folder(tmp_path, plan)))
+
+
+@pytest.mark.parametrize("samples, records", [(1199, 32), (1200, 31)])
+def test_short_or_missing_core_record_fails(tmp_path, samples, records):
+    with pytest.raises(MeasurementError):
+        extract.core_records(str(core_folder(tmp_path, samples=samples, records=records)))
+
+
+def aux_folder(tmp_path, tap_scale=0.5, spike=None):
+    vout = np.round(np.arange(0, 2.2001, 0.01), 3)
+    limiter = ["v-sweep ilimiter vgate"] + [f"{v:.3f} {1e-9 * v:.4e} {0.1 * v:.4e}" for v in vout]
+    ramp = np.linspace(0, 2.2, 2201)
+    tap = tap_scale * ramp
+    if spike is not None:
+        tap[spike] = 3724.0
+    monitor = ["time vmon imonitor vpg tap"]
+    monitor += [f"{1e-6 * k:.6e} {v:.6e} {1e-6 * v:.6e} 0 {t:.6e}" for k, (v, t) in enumerate(zip(ramp, tap))]
+    (tmp_path / "limiter.dat").write_text("\n".join(limiter) + "\n")
+    (tmp_path / "monitor.dat").write_text("\n".join(monitor) + "\n")
+    return str(tmp_path)
+
+
+def test_aux_records_take_the_monitor_onto_the_limiter_grid(tmp_path):
+    rows = np.array(extract.aux_records(aux_folder(tmp_path)))
+    assert rows.shape == (221, 3)
+    assert rows[:, 2] == pytest.approx(1e-6 * rows[:, 0], abs=1e-12)
+
+
+def test_false_divider_operating_point_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="TAP"):
+        extract.aux_records(aux_folder(tmp_path, spike=370))

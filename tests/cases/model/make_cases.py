@@ -18,9 +18,9 @@ def write(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def rectifier(folder, siemens):
-    # a path of zero resistance, a constant reverse conductance, no other loss, 50 fF across the pins
-    rows = [[vout, excess, 0.0, siemens, 0.0, OMEGA * 50e-15] for vout in RAILS for excess in EXCESS]
+def rectifier(folder, siemens, ohms=0.0):
+    # a constant forward resistance and reverse conductance, no other loss, 50 fF across the pins
+    rows = [[vout, excess, ohms, siemens, 0.0, OMEGA * 50e-15] for vout in RAILS for excess in EXCESS]
     write(folder / "rectifier.dat", ["vout", "excess", "forward_ohms", "reverse_siemens", "rest_watts", "susceptance"], rows)
 
 
@@ -30,8 +30,13 @@ def match(folder, coil_ohms, shunt):
     write(folder / "match.dat", ["zsource_re", "zsource_im", "ypads_re", "ypads_im"], [row])
 
 
-def aux(folder, limiter):
+def aux(folder, limiter, bump=None):
     rows = [[0.05 * k, limiter, 0.0] for k in range(51)]
+    if bump:
+        # monitor current of bump[2] from bump[0] to bump[1] V, as a false operating point would give
+        for row in rows:
+            if bump[0] - 1e-9 <= row[0] <= bump[1] + 1e-9:
+                row[2] = bump[2]
     write(folder / "aux.dat", ["vout", "i_limiter", "i_monitor"], rows)
 
 
@@ -45,6 +50,14 @@ def main():
     rectifier(HERE / "reverse", 20e-6)
     match(HERE / "reverse", 0.0, 0.25e-12)
     aux(HERE / "reverse", 0.0)
+
+    # 2 kOhm forward path, and a record whose aux current takes 1 mA between 0.5 and 0.7 V
+    rectifier(HERE / "resistive_path", 0.0, 2e3)
+    match(HERE / "resistive_path", 0.0, 0.25e-12)
+    aux(HERE / "resistive_path", 0.0)
+    rectifier(HERE / "three_crossings", 0.0, 2e3)
+    match(HERE / "three_crossings", 0.0, 0.25e-12)
+    aux(HERE / "three_crossings", 0.0, (0.5, 0.7, 1e-3))
 
     # coil of Q 30 and a shunt that turns a 19.6 Ohm series load into a conjugate match
     coil_ohms = OMEGA * COIL / 30
