@@ -220,3 +220,19 @@ def test_aux_records_take_the_monitor_onto_the_limiter_grid(tmp_path):
 def test_false_divider_operating_point_fails(tmp_path):
     with pytest.raises(MeasurementError, match="TAP"):
         extract.aux_records(aux_folder(tmp_path, spike=370))
+
+
+@pytest.mark.parametrize("retries, fails", [(0, True), (1, False)])
+def test_aborted_core_run_needs_a_retry_on_record(tmp_path, monkeypatch, retries, fails):
+    plan = f"rails_planned = 2\nrails_written = 2\nretries = {retries}\n"
+    folder = str(core_folder(tmp_path, plan))
+
+    def simulate(name, template, folder, header, netlist, tolerated=()):
+        return ["Error: incomplete or empty netlist"] if name == "core" else []
+
+    monkeypatch.setattr(extract, "simulate", simulate)
+    if fails:
+        with pytest.raises(MeasurementError):
+            extract.run_blocks(folder, "header", "netlist")
+    else:
+        assert extract.run_blocks(folder, "header", "netlist") == retries
