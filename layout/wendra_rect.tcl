@@ -62,13 +62,13 @@ proc via3 {x y} {
 # are joined by a poly and li bridge below.
 
 set nmos [generate sky130_fd_pr__nfet_01v8_lvt mn {w 3 l 0.15 nf 2 min_allc 0.1 botc 0 viagb 100}]
-set pmos [generate sky130_fd_pr__pfet_01v8_lvt mp {w 4.5 l 0.4 nf 2 botc 0 viagb 100 viagt 100}]
+set pmos [generate sky130_fd_pr__pfet_01v8_lvt mp {w 6 l 0.4 nf 2 botc 0 viagb 100 viagt 100}]
 set mim [generate sky130_fd_pr__cap_mim_m3_1 cp {w 21 l 21}]
 set resistor [generate sky130_fd_pr__res_high_po_0p35 rfb {l 21.92 nx 6 snake 1}] ;# extracts as l = 128
 
 # rows: MN1 MN2 MN1 MN2 and MP1 MP2 MP1 MP2, guard rings shared between neighbours
 set nmos_y 0.0
-set pmos_y 5.91
+set pmos_y 6.66
 set nmos_x {-3.15 -1.05 1.05 3.15}
 set pmos_x {-3.78 -1.26 1.26 3.78}
 foreach name {MN1a MN2a MN1b MN2b} x $nmos_x {
@@ -109,15 +109,15 @@ rect m1 -4.175 -2.245 4.175 -2.015
 
 # PMOS ROW
 foreach x $pmos_x {
-    rect m1 [expr {$x - 0.525}] 8.185 [expr {$x + 0.525}] 8.415
-    via1 $x 8.32
+    rect m1 [expr {$x - 0.525}] 9.685 [expr {$x + 0.525}] 9.915
+    via1 $x 9.82
     via1 $x 4.1
     foreach side {-0.69 0.69} {
         rect m1 [expr {$x + $side - 0.115}] 3.0 [expr {$x + $side + 0.115}] 3.6
     }
 }
 rect m1 -5.015 2.89 5.015 3.12
-rect m1 -5.015 8.7 5.015 8.93
+rect m1 -5.015 10.2 5.015 10.43
 
 # RF TRACKS
 # RFP takes the upper track left of the axis and the lower one right of it, RFN the
@@ -153,7 +153,7 @@ pair m3 -4.03 3.3 -2.9 3.8
 rect m4 -4.03 11.6 6.4 12.0
 rect m4 -6.4 10.8 4.03 11.2
 foreach x $pmos_x y {11.8 11.0 11.8 11.0} {
-    rect m2 [expr {$x - 0.16}] 8.32 [expr {$x + 0.16}] $y
+    rect m2 [expr {$x - 0.16}] 9.82 [expr {$x + 0.16}] $y
     via2 $x $y
     via3 $x $y
 }
@@ -176,7 +176,7 @@ foreach side {-1 1} {
     rect m4 [expr {$x - 0.2}] 18.3 [expr {$x + 0.2}] [expr {$gate_end + 0.175}]
 }
 rect m1 -8.13 [expr {$vout_end - 0.175}] 8.13 [expr {$vout_end + 0.175}]
-rect m1 -0.3 8.7 0.3 [expr {$vout_end + 0.175}]
+rect m1 -0.3 10.2 0.3 [expr {$vout_end + 0.175}]
 
 # PORTS
 pin RFP m3 -5.0 3.55 1
