@@ -14,7 +14,7 @@ first runs at the locked corners were read the same way (row M1). The move of
 the node capacitance into an antiparallel MOS pair, in place of the trim, was
 reviewed by a reviewer with the specification and the changed plan, who
 simulated a copy with the lvt pair (rows N1 to N4). The native pair that was
-built came out of N4 and of the model's first run with the lvt pair (N5). Each finding
+built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -322,3 +322,83 @@ project that covers it. Rows marked "not built yet" stay in
        4.58 at ff_hot.
      - ``model`` bench (dr_50k, rows dynamic_range and
        dynamic_range_stretch)
+   * - X1
+     - In a 1 dB upward sweep at ff, 70 C, resistors and caps high the
+       100 pF run at -19 dBm stopped 1.4 ns in ("Timestep too small"), the
+       failed measurement left the preset at 0 V, and the -18 dBm point read
+       0.139 V against 0.472 V from above. The posts took whatever records
+       existed.
+     - serious
+     - Every RF deck checks each run's last time point against its stop
+       time, repeats a short run once with a 10 ps maximum step, and writes a
+       plan of its points. The posts fail on a missing plan or point, a short
+       record, or a creep of more than 10 mV across the averaged window.
+     - ``tests/test_rf.py`` on the sweep folders in ``tests/cases/pce_sweep``
+       (missing, truncated, creeping, each must fail; complete passes);
+       ``retries`` printed by every RF bench
+   * - X2
+     - The model bench at ff, 70 C, resistors and caps high took a low branch
+       of 0.359 V (PCE 9.1%) at -10 dBm into 50 kOhm where the transistors
+       settle at 1.038 V; pce_error_pts 32.96 and dr_50k 1.58.
+     - serious
+     - The cause was a false DC operating point of the res_xhigh_po divider
+       in the aux sweep, which put 4.83 mA into the aux table at 0.37 V. The
+       aux current is read from a 1 mV/us ramp of VOUT, the extraction fails
+       if TAP or the limiter's gate leave the rail, the core's rails are
+       checked and retried, and the model bench starts the transistors from
+       zero and prints both settled figures.
+     - ``model`` bench at ss_cold_clow and ff_hot_chigh in
+       ``signoff/crossings.toml`` (rows model_agreement_cap_pairings and
+       dynamic_range_cap_pairings); ``tests/test_model.py`` (three
+       crossings, the core plan, the divider check)
+   * - X3
+     - dr_50k read 4.59 at ff_hot against 4, with both PMOS conducting from
+       VOUT into the low RF nodes at the crossover.
+     - moderate
+     - MP1/MP2 lengthened from 24/0.35 to 24/0.38 after four recorded
+       attempts (design notes, Model): 4.985 at ff_hot, 8.17 at tt, 4.49 at
+       ff_hot_chigh, with at most 1.79 points of peak PCE lost. The aim of 5
+       at ff_hot is missed by 0.015; the longer attempts that reach it lose
+       2.9 to 5.3 points of peak PCE at tt.
+     - ``model`` bench (rows dynamic_range and dynamic_range_stretch); the
+       attempts are in the design notes, Model
+   * - X4
+     - The pce bench swept one way only, so a bistable match would go unseen.
+     - moderate
+     - ``make directions`` sweeps the pce points up from 0 V and down from
+       the clamp level at the three locked corners and the four cap
+       pairings, and writes both directions and their largest difference to
+       doc/directions with its generator, commit, date and wall time.
+     - ``make directions`` and its record in doc/directions (outside CI)
+   * - X5
+     - At fs, 0 C and fs, 70 C with low resistance PG pulsed high with VREF
+       at 0 while VOUT climbed, and dropped near 1.76 V with VREF present,
+       because the watch's inverter threshold is an nfet-to-pfet ratio.
+     - serious
+     - WATCH is pulled down by an nfet on VREF against ten off currents of a
+       like nfet on VSS, mirrored 1:4 by a pfet pair, so WATCH sits at a
+       full rail in both states and no level rests on an nfet-to-pfet
+       ratio. Two mended watches that failed first are in the design notes.
+       A VREF lost while PG is high is now seen after about 0.1 ms at tt and
+       ss_cold; no row covers that case.
+     - ``pgood`` rows late_vref_fs, pg_top_held_fs and pg_noref_low_fs in
+       ``signoff/crossings.toml``; start-up at every pairing; idle row
+   * - X6
+     - The datasheet's curves, 100 kOhm figures and ratings came from commit
+       ae09cc9, with the MIM-only match.
+     - moderate
+     - ``make curves`` redrawn on the current design, with the model from
+       ``make sweep`` at the same corners, each figure naming its run.
+     - ``make curves`` and the datasheet (outside CI)
+   * - X7
+     - The last ``--release`` run was on b2ae7cd.
+     - minor
+     - ``signoff run --release`` run on each configuration at the end, outside
+       CI, with each verdict and what held it in the README.
+     - README, release verdicts
+   * - X8
+     - CI took 28.0 of its 30 minutes before the model ran at two pairings.
+     - moderate
+     - A mismatch sample of the pce bench sweeps only -18 to -12 dBm and the
+       two levels beside its best, where its row reads (six points of twelve).
+     - The CI time in the README

@@ -62,7 +62,7 @@ proc via3 {x y} {
 # are joined by a poly and li bridge below.
 
 set nmos [generate sky130_fd_pr__nfet_01v8_lvt mn {w 3 l 0.15 nf 2 min_allc 0.1 botc 0 viagb 100}]
-set pmos [generate sky130_fd_pr__pfet_01v8_lvt mp {w 6 l 0.4 nf 2 botc 0 viagb 100 viagt 100}]
+set pmos [generate sky130_fd_pr__pfet_01v8_lvt mp {w 6 l 0.38 nf 2 botc 0 viagb 100 viagt 100}]
 set mim [generate sky130_fd_pr__cap_mim_m3_1 cp {w 21 l 21}]
 set resistor [generate sky130_fd_pr__res_high_po_0p35 rfb {l 21.92 nx 6 snake 1}] ;# extracts as l = 128
 
@@ -70,7 +70,7 @@ set resistor [generate sky130_fd_pr__res_high_po_0p35 rfb {l 21.92 nx 6 snake 1}
 set nmos_y 0.0
 set pmos_y 6.66
 set nmos_x {-3.15 -1.05 1.05 3.15}
-set pmos_x {-3.78 -1.26 1.26 3.78}
+set pmos_x {-3.72 -1.24 1.24 3.72}
 foreach name {MN1a MN2a MN1b MN2b} x $nmos_x {
     place $nmos $name $x $nmos_y
 }
@@ -109,15 +109,15 @@ rect m1 -4.175 -2.245 4.175 -2.015
 
 # PMOS ROW
 foreach x $pmos_x {
-    rect m1 [expr {$x - 0.525}] 9.685 [expr {$x + 0.525}] 9.915
+    rect m1 [expr {$x - 0.505}] 9.685 [expr {$x + 0.505}] 9.915
     via1 $x 9.82
     via1 $x 4.1
-    foreach side {-0.69 0.69} {
+    foreach side {-0.67 0.67} {
         rect m1 [expr {$x + $side - 0.115}] 3.0 [expr {$x + $side + 0.115}] 3.6
     }
 }
-rect m1 -5.015 2.89 5.015 3.12
-rect m1 -5.015 10.2 5.015 10.43
+rect m1 -4.955 2.89 4.955 3.12
+rect m1 -4.955 10.2 4.955 10.43
 
 # RF TRACKS
 # RFP takes the upper track left of the axis and the lower one right of it, RFN the
@@ -135,23 +135,23 @@ rect m4 -0.16 3.36 0.89 3.74
 
 # stubs of the outer and inner devices, drawn left and mirrored
 pair m2 -3.31 1.0 -2.99 3.55
-pair m2 -3.94 3.55 -3.62 4.1
-pair m2 -3.78 3.365 -3.15 3.735
+pair m2 -3.88 3.55 -3.56 4.1
+pair m2 -3.72 3.365 -3.15 3.735
 pair m2 -2.71 1.665 -2.39 2.75
 pair m2 -1.21 1.0 -0.89 4.1
-pair m2 -1.42 3.94 -0.89 4.26
+pair m2 -1.4 3.94 -0.89 4.26
 pair m2 -1.81 1.665 -1.49 3.55
-foreach x {-3.78 -3.15 -2.55 -1.05 -1.65} y {3.55 3.55 2.75 2.75 3.55} {
+foreach x {-3.72 -3.15 -2.55 -1.05 -1.65} y {3.55 3.55 2.75 2.75 3.55} {
     via2 $x $y
     via2 [expr {-$x}] $y
 }
-pair m3 -4.03 3.3 -2.9 3.8
+pair m3 -3.97 3.3 -2.9 3.8
 
 # GATE TRACKS
 # GP1 on the upper track and GP2 on the lower one, each into its MIM top plate. Both are
 # equally long, so they need no crossing.
-rect m4 -4.03 11.6 6.4 12.0
-rect m4 -6.4 10.8 4.03 11.2
+rect m4 -3.97 11.6 6.4 12.0
+rect m4 -6.4 10.8 3.97 11.2
 foreach x $pmos_x y {11.8 11.0 11.8 11.0} {
     rect m2 [expr {$x - 0.16}] 9.82 [expr {$x + 0.16}] $y
     via2 $x $y

@@ -9,10 +9,10 @@ XMN1 RFP RFN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.98 as=3.7
 XMN2 RFN RFP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.98 as=3.72 pd=13.32 ps=26.48
 
 * PMOS PAIR
-* 24/0.4 in four 6 um fingers: twice the NMOS width for the weaker pfet_01v8_lvt. L is 0.05 um over its shortest
+* 24/0.38 in four 6 um fingers: twice the NMOS width for the weaker pfet_01v8_lvt. L is 0.03 um over its shortest
 * so the higher threshold holds off the reverse current at the crossover, where both gates sit below VOUT.
-XMP1 RFP GP1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=24 l=0.4 nf=4 ad=3.48 as=6.96 pd=25.16 ps=50.32
-XMP2 RFN GP2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=24 l=0.4 nf=4 ad=3.48 as=6.96 pd=25.16 ps=50.32
+XMP1 RFP GP1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=24 l=0.38 nf=4 ad=3.48 as=6.96 pd=25.16 ps=50.32
+XMP2 RFN GP2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=24 l=0.38 nf=4 ad=3.48 as=6.96 pd=25.16 ps=50.32
 
 * GATE COUPLING
 * 21 x 21 um, 0.9 pF: ten times the PMOS gate capacitance, so the gate sees nearly the whole swing

@@ -81,6 +81,8 @@ The model describes the core at each corner by tables on a grid of VOUT (5 mV to
 - **Extraction failed on a grid with 0.8 V twice**, because ngspice interpolated the staircase's level to 0.7999999999 V at one rail. The records round VOUT and excess to the microvolt, well below the deck's millivolt levels.
 - **The simple ripple formula, load current over twice the RF frequency and the storage, read 0.29 mV against 0.49 mV on the transistors at tt.** The model now adds the reverse leak's charge, which flows while the pins are below VOUT, and lets the load discharge only outside the conduction windows (0.45 mV).
 - **The split of the pin power into forward, reverse and the rest is a model estimate.** At ff_hot above -12 dBm the rest turns negative, because the two paths' simple shape overstates the reverse loss. Only the sum enters PCE, and it equals the block run's pin power at every grid point.
+- **At ff, 70 C, resistors and caps high the model took a low branch of 0.359 V (PCE 9.1%) at -10 dBm into 50 kOhm, where the transistors settle at 1.038 V.** The cause was not the rectifier tables: the monitor's DC sweep in `benches/model_aux.spice` met a false operating point of the res_xhigh_po divider, with TAP far outside the rail, and the aux table then drew 4.83 mA at 0.37 V. The false point appeared only with the sign-off's own ngspice start-up options. The aux current is now read from a 1 mV/us ramp of VOUT, which carries the divider from zero, and the extraction fails if TAP or the limiter's gate leaves the range 0 to VOUT by more than 10 mV. The core's rails are checked for their stop time and retried once like the RF sweeps, with a plan of what was meant and written. A staircase of 0.2 us steps for the aux sweep was tried first and rejected, because the comparator had not settled at the low rails. With the mend the model agrees within 1.12 points at ff_hot_chigh (dynamic range 4.04) and 1.17 points at ss_cold_clow (8.18) (`signoff sim` of the model bench at both pairings, 2026-12-24).
+- **The rule "take the solution reached from zero" is compared with the transistors.** The model bench also starts the whole macro from zero on 20 pF for 5 us at -10 dBm into 50 kOhm (`benches/model_start.spice`) and prints the settled VOUT (vout_start_transistor_v) beside the model's, with their difference (start_error_mv). tests/test_model.py gives the solver a curve with three crossings and checks that it takes the lowest one from zero.
 
 ### Dynamic range at ff_hot
 
@@ -94,6 +96,20 @@ The model reads the dynamic range at 50 kOhm with the limiter disconnected at 6.
 | 3. MP1/MP2 24/0.5 (longer at the same width) | 4.65 | 60.2 / 61.8% | 0.989 / 1.019 V |
 
 Attempt 3 reaches the row at ff_hot but loses the function row's margin. On the transistors with CM at 12 x 12 um the function bench read 0.951 V at ss_cold and 1.055 V at ff_hot, and the sense bench -9.48 dBm at ss_cold and -10.35 dBm at ff_hot (`signoff sim --schematic`), and no single CM lifts both corners above about 1.0 V, where the drawn core now holds 1.020 V at both. Retuning CM alone does not serve either: the model needs 15% more CM for a range of 4.1 at ff_hot, which leaves 0.70 V at ss_cold. A larger CM at ff_hot alone is what the static trim would give. The native MOS pair of wendra_match (Rectifier and match) does this without a trim, because its oxide is thinner at ff while the MIM is low, and the range at ff_hot is now 4.58 (-19.74 to -13.13 dBm) with MP1/MP2 unchanged at 24/0.35.
+
+### More range where the PMOS is fast
+
+With the native pair in the match the function row at ss_cold no longer binds the PMOS length, so MP1/MP2 were lengthened again, on the drawn core with the layout redrawn for each attempt. Each attempt was judged by the model's dynamic range at ff_hot (aim 5, row 4), by the peak PCE of the pce bench at the three locked corners (at most 2 points below 66.81, 62.15 and 64.61% of 24/0.35), and by the sensitivity at the locked corners and the cap pairings (at most -10.5 dBm). Every figure is from `signoff sim` with `--samples 0` on 2026-12-24, one run folder an attempt, the baseline run again on the same day; the helper that drew attempts 1 to 4 committed each on its branch, and the figures were measured afterwards.
+
+| Attempt | MP1/MP2 W/L (um) | Dynamic range at ff_hot (model) | Peak PCE tt / ss_cold / ff_hot (%) | Largest loss (points) |
+|---|---|---|---|---|
+| baseline | 24/0.35 | 4.586 | 66.81 / 62.15 / 64.61 | - |
+| 1 | 24/0.45 | 6.014 | 61.55 / 59.17 / 63.06 | 5.26 at tt |
+| 2 | 24/0.4 | 5.284 | 63.93 / 60.15 / 64.28 | 2.88 at tt |
+| 3 | 18/0.4 (4.5 um fingers) | 5.729 | 62.15 / 59.74 / 62.74 | 4.66 at tt |
+| 4 | 24/0.38 | 4.985 | 65.02 / 60.66 / 64.60 | 1.79 at tt |
+
+CP3/CP4 and RFB1/RFB2 were left at 21 x 21 um and 128 kOhm: the smaller coupling capacitor of M1's second attempt moved the range by 0.01 on the MIM-only match (Dynamic range at ff_hot, above), and RFB sets only the gate's DC level, which already sits at VOUT. Attempt 4 is kept. It holds every constraint and lifts the range at every corner the model runs: 8.17 at tt (6.56 before), 18.31 at ss_cold, 4.985 at ff_hot, 4.49 at ff_hot_chigh (4.04) and 9.67 at ss_cold_clow (8.18). The weaker reverse path also helps the thin ff corners: sense reads -11.23 dBm at ff_hot (-11.02), -10.59 dBm at ff_hot_chigh (-10.49) and -10.73 dBm at ss_cold_clow, and the function bench 1.048 V at ff_hot_chigh (1.038 V); sense at ss_cold reads -11.88 dBm. The aim of 5 at ff_hot is missed by 0.015. Between attempts 4 and 2 the range grows by about 0.15 and the peak PCE at tt falls by about 0.55 points for each 0.01 um of L, so the range reaches 5 near L = 0.381 um and the PCE budget at tt ends near 0.384 um; the layout grid of 0.005 um leaves 0.385 um, which by the same slopes loses about 2.06 points at tt. The row dynamic_range (at least 4) is met.
 
 ## Where the design leaves the plan
 
