@@ -54,7 +54,8 @@ directions: $(VENV)/ready layout
 	exit $$status
 	python3 -m wendra.directions record build/directions doc/directions
 
-# transistor curves of the datasheet, with the model and limiter from make sweep's block runs,
+# transistor curves of the datasheet, with the model and limiter from make sweep's block runs;
+# the 100 kOhm sweeps start at -24 dBm, since their peak lies below -18 dBm,
 # the nine runs side by side
 curves: $(VENV)/ready layout
 	@test -d build/sweep/tt || { echo "curves: run make sweep first" >&2; exit 1; }
@@ -63,7 +64,8 @@ curves: $(VENV)/ready layout
 	@git describe --always --dirty > build/curves/commit
 	@for corner in tt ss_cold ff_hot; do \
 		for load in 50k 100k; do \
-			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --samples 0 -j 1 \
+			case $$load in 100k) bottom=-24 ;; *) bottom=-18 ;; esac; \
+			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --at pbottom=$$bottom --samples 0 -j 1 \
 				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 & \
 			echo $$! > build/curves/pce_$${load}_$$corner.pid; \
 		done; \

@@ -1,9 +1,12 @@
-WENDRA pce: whole macro from -18 to 0 dBm into 50 kOhm on 100 pF
+WENDRA pce: whole macro from pbottom (-18 dBm) to 0 dBm into 50 kOhm on 100 pF
 .include benches/board.spice
 .include spice/wendra.spice
 
 .param pav_dbm=-18 rload=50k cstore=5p vpreset=0.3
+* The bottom of the sweep; make curves sets it lower at 100 kOhm, whose peak lies below -18 dBm.
+.param pbottom=-18
 .csparam rload={rload}
+.csparam pbottom={pbottom}
 * The kit's mismatch switch is 1 only in a mismatch sample.
 .csparam mismatch={MC_MM_SWITCH}
 
@@ -22,10 +25,10 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
-* Every other dB from -18 to 0 dBm, then the two levels beside the best of them, each settled
-* on 5 pF from a nearby level and then run for 600 cycles on 100 pF. A mismatch sample only
-* serves the peak, so it runs -18 to -12 dBm and the two levels beside the best.
-let coarse = 10
+* Every other dB from pbottom to 0 dBm, then the two levels beside the best of them, each
+* settled on 5 pF from a nearby level and then run for 600 cycles on 100 pF. A mismatch sample
+* only serves the peak, so it runs four levels from pbottom and the two levels beside the best.
+let coarse = (0 - pbottom)/2 + 1
 if mismatch > 0
   let coarse = 4
 end
@@ -38,12 +41,12 @@ let retries = 0
 let step = 0
 while step < coarse + 2
   if step < coarse
-    let level = -18 + 2*step
+    let level = pbottom + 2*step
   else
     let level = best - 2*coarse - 1 + 2*step
     alterparam vpreset = $vbest
   end
-  if level < -18
+  if level < pbottom
     let step = step + 1
     continue
   end

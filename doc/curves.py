@@ -1,6 +1,7 @@
 import argparse
 import glob
 import os
+import re
 import sys
 from datetime import datetime, timezone
 
@@ -34,8 +35,12 @@ class Run:
         if len(runs) != 1:
             raise MeasurementError(f"{out} holds {len(runs)} runs of the {bench} bench, not one")
         name = os.path.basename(runs[0])
-        if name != corner and not name.startswith(corner + "_rload_"):
+        # signoff names a run by its corner and each --at setting, as in tt_pbottom_-24.0_rload_100k
+        settings = name[len(corner) + 1:] if name.startswith(corner + "_") else ""
+        if name != corner and not settings:
             raise MeasurementError(f"{runs[0]} is not a run at {corner}")
+        if load and not re.search(rf"(^|_)rload_{load}(_|$)", settings):
+            raise MeasurementError(f"{runs[0]} is not a run into {load}")
         logs = [path for path in (os.path.join(runs[0], "run.log"), os.path.join(runs[0], "command.log"))
                 if os.path.exists(path)]
         if not logs:

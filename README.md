@@ -105,11 +105,12 @@ Two commands, from the project's root:
 
 Both make their own Python venv in build/venv (numpy, scipy, scikit-rf, pytest, and matplotlib for the plots) on first use, and both build the drawn core first (`make layout`, batch Magic with the kit's device generators). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
 
-Two longer targets are not part of CI, and their results are committed:
+Three longer targets are not part of CI, and their results are committed:
 
 | Command | What it does |
 |---|---|
 | `make sweep` | runs the model's block simulations at tt, ss_cold and ff_hot, then the model from -25 to +5 dBm into 30 to 300 kOhm, and writes doc/sweep (about 5 minutes on three cores) |
+| `make directions` | sweeps the pce points up from 0 V and down from the clamp level at 0 dBm into 50 kOhm, at the three locked corners and the four cap pairings side by side, and writes both directions, their largest difference, the commit, the date and the wall time to doc/directions |
 | `make curves` | runs the pce bench at 50 and 100 kOhm and the start-up bench at the three corners, and draws the datasheet's curves into doc/datasheet from them and from `make sweep`'s block runs (about 35 minutes of one core) |
 
 The project needs `signoff`, the sign-off tool installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints its verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make test` accepts it. SIGNOFF FAIL or ERROR fails `make test`.
