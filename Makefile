@@ -19,6 +19,7 @@ sweep: $(VENV)/ready layout
 	@rm -rf build/sweep
 	@mkdir -p build/sweep
 	@date +%s > build/sweep/started
+	@git describe --always --dirty > build/sweep/commit
 	@for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/wendra.toml blocks --corner $$corner --out build/sweep/$$corner \
 			> build/sweep/$$corner.log 2>&1 & echo $$! > build/sweep/$$corner.pid; \
