@@ -21,10 +21,11 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
-* settle for 1 us on 5 pF, then 600 cycles on 100 pF
-* The reset before the long run starts the gate bias nodes afresh, and on 100 pF VOUT then
-* creeps by a few millivolts across the averaged window. The post prints that creep as
-* vout_drift_mv, and a positive creep means that vout_v reads low.
+* settle for 1 us on 5 pF, then 1 us and 600 cycles on 100 pF, of which the last 200 are read
+* The 5 pF preset is off the 100 pF steady state, and VOUT then relaxes with a time constant of
+* 0.5 to 0.9 us (0.87 us at ss_cold with the coupling capacitors on the same-side node), so the
+* first microsecond on 100 pF is not recorded. The post prints the creep that is left across
+* the averaged window as vout_drift_mv, and a positive creep means that vout_v reads low.
 * A run that stops short of its end is repeated once with a 10 ps step, and the point is not
 * written if both stop short, which fails the post.
 let written = 0
@@ -49,8 +50,8 @@ if attempt < 2
   let attempt = 0
   while attempt < 2
     reset
-    tran 40p 1.3857u 0.92u $tmax
-    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+    tran 40p 2.3857u 1.92u $tmax
+    if abs(time[length(time)-1] - 2.3857e-6) < 1e-12
       break
     end
     let retries = retries + 1
@@ -73,6 +74,6 @@ end
 echo "points_planned = 1" > function_plan
 echo "points_written = $&written" >> function_plan
 echo "retries = $&retries" >> function_plan
-echo "record_stop = 1.3857e-6" >> function_plan
+echo "record_stop = 2.3857e-6" >> function_plan
 .endc
 .end

@@ -31,7 +31,10 @@ set wr_singlescale
 set wr_vecnames
 save v(RFPS) v(RFNS) v(VOUTS) vips#branch vins#branch v(RFPF) v(RFNF) v(VOUTF) vipf#branch vinf#branch
 
-* both rectifiers in one transient, -20 to 0 dBm a dB apart
+* both rectifiers in one transient, -20 to 0 dBm a dB apart, each level settled for 1 us on
+* 3 pF and then run for 1 us and 600 cycles on 100 pF, of which the last 200 are read. The
+* self-biased rectifier relaxes from the 3 pF preset with a time constant of about 0.5 us at
+* 0 dBm, which left 21 mV of creep across the window when the record began 0.92 us in.
 * A run that stops short of its end is repeated once with a 10 ps step, and a level whose runs
 * both stop short is not written, which fails the post.
 let planned = 0
@@ -68,8 +71,8 @@ while step < 21
   let attempt = 0
   while attempt < 2
     reset
-    tran 40p 1.3857u 0.92u $tmax
-    if abs(time[length(time)-1] - 1.3857e-6) < 1e-12
+    tran 40p 2.3857u 1.92u $tmax
+    if abs(time[length(time)-1] - 2.3857e-6) < 1e-12
       break
     end
     let retries = retries + 1
@@ -101,6 +104,6 @@ end
 echo "points_planned = $&planned" > ratio_plan
 echo "points_written = $&written" >> ratio_plan
 echo "retries = $&retries" >> ratio_plan
-echo "record_stop = 1.3857e-6" >> ratio_plan
+echo "record_stop = 2.3857e-6" >> ratio_plan
 .endc
 .end
