@@ -47,38 +47,43 @@ Available power is the source's available power. PCE is the load's power over th
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro and of the model are from the CI run of commit 72fe8a1, the first with the native pair in the match. The 100 kOhm figures and the curves are from `make curves` at commit ae09cc9, with the MIM-only match, and have not been rerun with the native pair (doc/datasheet/runs.md).
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro and of the model are from `signoff run signoff/wendra.toml --release` at commit 2c47467 (2026-12-24), with MP1/MP2 at 24/0.38. The 100 kOhm figures and the curves are from `make curves` at commit 59c6c3d, the same design with the same benches but for the function and ratio decks, which neither reads (datasheet/runs.md).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.01 | -11.02 | dBm | extracted core |
-| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.094 | 1.227 | | V | extracted core |
-| PCE | -10 dBm, 50 kOhm | 39.6 | 52.4 | 60.6 | % | extracted core |
-| Match efficiency | -10 dBm, 50 kOhm | 52.6 | 56.9 | 59.7 | % | extracted core |
-| Peak PCE | 50 kOhm | 62.2 | 66.8 | 66.8 | % | extracted core |
-| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 66.4 | | 67.0 | % | extracted core |
-| Peak PCE | 100 kOhm, before the native pair (commit ae09cc9) | 56.6 | 61.5 | 61.5 | % | extracted core |
-| Available power of peak PCE | 50 kOhm | -17 | -16 | -15 | dBm | extracted core |
-| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.59 | 6.56 | 14.4 | | model |
-| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.07 | 0.46 | 1.45 | points | model and extracted core |
-| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.31 | 0.45 | 0.61 | mV | model |
-| Ripple on VOUT | as above | 0.43 | 0.49 | 0.65 | mV | extracted core |
-| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.674 | 1.737 | 1.785 | V | extracted core |
-| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.514 | 0.514 | 0.541 | us | extracted core |
-| Idle current | limiter and monitor at 1.2 V, no RF | | 0.837 | | uA | schematic |
+| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.01 | -11.23 | dBm | extracted core |
+| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.117 | 1.235 | | V | extracted core |
+| PCE | -10 dBm, 50 kOhm | 41.9 | 54.0 | 60.2 | % | extracted core |
+| Match efficiency | -10 dBm, 50 kOhm | 51.5 | 56.4 | 59.4 | % | extracted core |
+| Peak PCE | 50 kOhm | 60.7 | 65.0 | 65.0 | % | extracted core |
+| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 64.5 | | 65.1 | % | extracted core |
+| Peak PCE | 100 kOhm (`make curves`) | 55.7 | 60.2 | 60.2 | % | extracted core |
+| Available power of peak PCE | 50 kOhm | -17 | -16 | -11 | dBm | extracted core |
+| Available power of peak PCE | 100 kOhm (`make curves`) | -19 | -18 | -17 | dBm | extracted core |
+| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.99 | 8.17 | 18.3 | | model |
+| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.39 | 0.75 | 1.39 | points | model and extracted core |
+| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.30 | 0.41 | 0.57 | mV | model |
+| Ripple on VOUT | as above | 0.41 | 0.46 | 0.59 | mV | extracted core |
+| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.681 | 1.739 | 1.785 | V | extracted core |
+| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.503 | 0.512 | 0.543 | us | extracted core |
+| Idle current | limiter and monitor at 1.2 V, no RF | | 0.836 | | uA | schematic |
 | Limiter knee | VOUT where the limiter takes 0.9 uA | 1.261 | 1.370 | 1.450 | V | schematic |
 | Limiter current | VOUT = 1.95 V | 916 | 1136 | 1285 | uA | schematic |
-| PG rising threshold | | 0.8993 | 0.8993 | 0.9004 | V | schematic |
-| PG rising threshold, mismatch | tt, 8 seeds | 0.8911 | | 0.9080 | V | schematic |
-| PG hysteresis | | 0.1000 | 0.1014 | 0.1031 | V | schematic |
+| PG rising threshold | | 0.8978 | 0.8992 | 0.9002 | V | schematic |
+| PG rising threshold, mismatch | tt, 8 seeds | 0.8871 | | 0.9094 | V | schematic |
+| PG hysteresis | | 0.0998 | 0.1013 | 0.1030 | V | schematic |
 | Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.4 | deg | schematic |
-| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 14.3 | | 27.3 | ns | extracted core |
+| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 14.1 | | 24.4 | ns | extracted core |
 
-The sensitivity row of the specification is met at every corner with 1.0 dB to spare at ff_hot, and at the cap-corner pairings with 0.49 dB at ff, 70 C, cap high. The dynamic range meets its limit of 4 at ff_hot with 0.59 to spare.
+The sensitivity row of the specification is met at every corner with 1.23 dB to spare at ff_hot, and at the cap-corner pairings with 0.59 dB at ff, 70 C, cap high (`signoff run signoff/crossings.toml --release` at commit 2c47467, where the output at -10 dBm there reads 1.046 V). The dynamic range meets its limit of 4 at ff_hot with 0.985 to spare.
+
+At the cap pairings of the same crossings run the model agrees with the transistors at -10 dBm into 50 kOhm within 1.25 points at ss, 0 C, low resistance, cap low and 1.43 points at ff, 70 C, resistors and caps high, and its dynamic range there is 9.67 and 4.49. The model's operating point, the one reached from zero, lies 16 and 19 mV from the settled VOUT of a transistor start from zero on 20 pF at the same two corners.
+
+Swept upwards from 0 V and downwards from the clamp level (`make directions` at commit b49032c, doc/directions), VOUT of the two directions agrees within 3.8 mV from -18 to 0 dBm at the three locked corners and the four cap pairings, so no second state of the match showed at these points. At -20 dBm the directions differ by 3.9 to 12.0 mV, because 600 cycles on 100 pF are short of the 5 us time constant of the load and both are still moving towards each other.
 
 ## Curves
 
-The curves name their runs in datasheet/runs.md. They were drawn at commit ae09cc9, with the MIM-only match, and have not been redrawn with the native pair. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines:
+The curves name their runs in datasheet/runs.md: `make curves` at commit 59c6c3d (2026-12-24), with the native pair in the match and MP1/MP2 at 24/0.38, and the model from `make sweep`'s block runs of the same design. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines (the 100 kOhm sweeps start at -24 dBm, where their peak lies below the -18 dBm of the 50 kOhm sweeps):
 
 ![PCE and VOUT](datasheet/pce.png)
 
@@ -98,19 +103,19 @@ The match efficiency against trim code is not given, because the match is not tr
 
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). The 50 kOhm row is from the CI run of 72fe8a1, and the 100 kOhm row from `make curves` at commit ae09cc9, before the native pair.
+The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). Both rows are from `make curves` at commit 59c6c3d; the 50 kOhm row equals the release run's pce bench at 2c47467.
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 50 kOhm | -10.66 dBm | -10.80 dBm | -9.51 dBm |
-| 100 kOhm | -11.71 dBm | -9.59 dBm | -9.69 dBm |
+| 50 kOhm | -10.71 dBm | -10.68 dBm | -9.78 dBm |
+| 100 kOhm | -11.80 dBm | -11.86 dBm | -10.69 dBm |
 
-Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.13 V at 0 dBm into 100 kOhm at ss_cold). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -4.4 and -3.1 dBm, and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
+Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt and ss_cold below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.14 V at 0 dBm into 100 kOhm at ss_cold, clamp bench of the release run). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -5.7 and -3.4 dBm (computed from the records of `make curves`, 50 and 100 kOhm), and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
 
 ## Known limitations
 
 - The PMOS gate-to-drain voltage exceeds the 1.8 V oxide's 1.95 V rating above the powers in the table above. It follows from coupling the full swing of the opposite pin onto each gate, which is what the self-biased rectifier does.
 - The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. At ff_hot the limiter takes 0.9 uA at 1.26 V, so the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load there without a few percent of its current going to the limiter.
 - With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
-- At fs, 0 C with low resistance PG pulses high with VREF at 0 while VOUT climbs, and drops near 1.76 V on a slow ramp to 1.95 V; at fs, 70 C it pulses high at 0.61 to 0.64 V with VREF at 0.
+- A VREF lost while PG is high is seen slowly: PG drops about 0.1 ms after VREF falls to 0 at tt and ss_cold, and 3.5 us at ff_hot (a scratch deck with VREF stepped from 0.45 V to 0 at VOUT = 1.2 V). No row covers this case.
 - The limiter and the monitor take up to 1.61 uA at 1.0 V at 70 C (sf and ff with low resistance), over the 1.5 uA that the specification allows at 1.2 V at tt.

@@ -57,7 +57,7 @@ Failures met while designing, each with its cause and fix.
 - **pg_top_held reads 0 in some mismatch samples** (sample 7 at tt, ss_cold and ff_hot, and sample 3 at ss_cold, `signoff sim` of the pgood bench with 8 samples). The check compares the slow copy with the ramp copy, whose devices draw their own mismatch, against a 20 mV tolerance, and in those samples the two copies' thresholds sit 22 to 40 mV apart while the slow copy's hysteresis is normal (0.102 to 0.115 V) and PG does not drop early. No row judges pg_top_held over samples.
 - **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider, so XMW1 keeps its own well.
 - **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
-- **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet.
+- **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet. The new reference watch (below) leaves the figure at 1.505 uA at ff, 70 C, low resistance, 1.0 V (idle bench with `signoff sim`, 2026-12-24), since it adds only the off currents of its nfets.
 
 ## Benches
 
