@@ -401,4 +401,6 @@ project that covers it. Rows marked "not built yet" stay in
      - moderate
      - A mismatch sample of the pce bench sweeps only -18 to -12 dBm and the
        two levels beside its best, where its row reads (six points of twelve).
+       The CI run of b474f6c, with the model at both pairings and the
+       longer function and ratio runs, took 21.3 minutes.
      - The CI time in the README

@@ -71,6 +71,7 @@ Failures met while designing, each with its cause and fix.
 - **A failed transient inside a sweep passed silently.** At ff, 70 C, resistors and caps high a 1 dB upward sweep stopped with "Timestep too small" at -19 dBm, the failed `meas` left the preset at 0 V, and the next point started from 0 V and read 0.139 V against 0.472 V from above. ngspice goes on with the loop after such a stop, and the posts took whatever records existed. Every RF deck now compares the last time point of each run with its stop time, repeats a run that stops short once with a 10 ps maximum step, writes no record for a point whose runs both stop short, and ends by writing a plan (points meant, points written, runs repeated, the records' stop time). The posts fail when the plan is missing or short of points, when a record does not reach its stop time, and when VOUT creeps by more than 10 mV across the averaged window. The creep bound sits well above what settled points show (at most 2.6 mV over the pce points at tt, `signoff sim` of the pce bench on 2026-12-24) and far below the 0.33 V of a point started from 0 V. The retried runs are printed as `retries`.
 - **A mismatch sample of the pce bench ran all twelve points** although its row reads only the peak. A sample now runs -18 to -12 dBm and the two levels beside the best (six points), which leaves the peak of sample 2 at tt at 66.44%, as in the CI run of 296ad14 (`signoff sim` of the pce bench with two samples, 2026-12-24). The post fails if the best point lies at either end of what was swept.
 - **With the creep bound the ratio bench failed, and the gate-coupling fault went uncaught** (`signoff run signoff/wendra.toml --release` at commit 59c6c3d, 2026-12-24). The self-biased rectifier of the ratio bench, without its limiter, relaxed from its 3 pF preset with a time constant of about 0.5 us, so VOUT crept by 11.1 mV across the averaged window at -4 dBm and 21 mV at 0 dBm. With the planted fault on the gate coupling, the function run inside the model bench crept by 10.0 mV at tt and 11.5 mV at ss_cold (time constants 0.63 and 0.87 us), so the model bench gave no figure and model_agreement could not go from pass to fail. Both decks now run 1 us on 100 pF before their record begins: the ratio bench's worst creep falls to 2.75 mV at 50 kOhm and 3.06 mV at 100 kOhm (computed from its records) and its row reads 1.763, the function bench reads 1.236 V at ss_cold with 1.4 mV of creep, and the fault's model bench misses model_agreement by 16 points at tt and 62 at ss_cold (`signoff sim` of each, 2026-12-24).
+- **`make curves` failed at 100 kOhm at tt and ff_hot** (2026-12-24, commit b49032c), because the pce post refuses a best point at the end of the sweep and the peak into 100 kOhm lies at or below -18 dBm, the bottom of the sweep. The bottom is now a deck parameter (pbottom, -18 dBm by default), and `make curves` sets it to -24 dBm at 100 kOhm, where the peaks fall at -19 to -17 dBm.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
 
 ## Model
