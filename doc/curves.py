@@ -70,7 +70,7 @@ def commit_of(out):
 # TRANSISTOR RECORDS
 
 def pce_points(run):
-    points, tables = rf.sweep(run.folder, "pce", rf.COLUMNS + rf.STRESS_COLUMNS)
+    points, tables = rf.sweep(run.folder, "pce", rf.read_plan(run.folder, "pce"), rf.COLUMNS + rf.STRESS_COLUMNS)
     for table in tables:
         if abs(float(table["rl"][-1]) - LOADS[run.load]) > 1e-6 * LOADS[run.load]:
             raise MeasurementError(f"{run.folder} ran into {float(table['rl'][-1]):g} Ohm, not {run.load}")

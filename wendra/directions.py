@@ -21,12 +21,13 @@ NAMES = ["corner", "pav_dbm", "vout_up_v", "vout_down_v", "difference_mv", "pce_
 # ONE CORNER
 
 def pairs(folder):
-    """Rows of both directions at equal available power."""
-    up, _ = rf.sweep(folder, "up")
-    down, _ = rf.sweep(folder, "down")
+    """Rows of both directions at equal available power, and the runs the two decks repeated."""
+    plans = {name: rf.read_plan(folder, name) for name in ("up", "down")}
+    up, _ = rf.sweep(folder, "up", plans["up"])
+    down, _ = rf.sweep(folder, "down", plans["down"])
     if rf.column(up, "pav_dbm").tolist() != rf.column(down, "pav_dbm").tolist():
         raise MeasurementError("the two directions do not hold the same levels")
-    return [
+    rows = [
         {
             "pav_dbm": rising["pav_dbm"],
             "vout_up": rising["vout"],
@@ -36,6 +37,7 @@ def pairs(folder):
         }
         for rising, falling in zip(up, down)
     ]
+    return rows, int(sum(plan["retries"] for plan in plans.values()))
 
 
 def largest_difference(rows):
@@ -46,7 +48,7 @@ def largest_difference(rows):
 
 
 def post(folder):
-    rows = pairs(folder)
+    rows, retries = pairs(folder)
     difference, where = largest_difference(rows)
     emit("vout_difference_mv", 1e3 * difference)
     emit("difference_dbm", where)
@@ -54,7 +56,7 @@ def post(folder):
     for row in rows:
         emit(f"vout_up_{rf.tag(row['pav_dbm'])}_v", row["vout_up"])
         emit(f"vout_down_{rf.tag(row['pav_dbm'])}_v", row["vout_down"])
-    emit("retries", sum(rf.read_plan(folder, name)["retries"] for name in ("up", "down")))
+    emit("retries", retries)
 
 
 # RECORD
@@ -122,8 +124,8 @@ def record(runs, output):
     retries = 0
     for corner in CORNERS:
         folder = run_folder(runs, corner)
-        table[corner] = pairs(folder)
-        retries += sum(int(rf.read_plan(folder, name)["retries"]) for name in ("up", "down"))
+        table[corner], repeated = pairs(folder)
+        retries += repeated
     os.makedirs(output, exist_ok=True)
     write_table(os.path.join(output, TABLE_FILE), table)
     commit, changes = sweep.commit_state(output)

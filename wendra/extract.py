@@ -110,22 +110,8 @@ def core_point(table):
 
 def core_plan(folder):
     """The core deck's own count of its rails: planned, written and run again."""
-    path = os.path.join(folder, CORE_PLAN)
-    try:
-        with open(path) as handle:
-            lines = [line.split("=") for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"the core deck left no plan: {error}") from error
-    try:
-        figures = {key.strip(): float(value) for key, value in lines}
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from error
-    missing = [key for key in PLAN_KEYS if key not in figures]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    if figures["rails_planned"] < 1 or figures["rails_written"] != figures["rails_planned"]:
-        raise MeasurementError(
-            f"the core deck wrote {figures['rails_written']:g} of {figures['rails_planned']:g} rails")
+    figures = measure.read_plan(os.path.join(folder, CORE_PLAN), "the core deck", PLAN_KEYS,
+                                "rails_planned", "rails_written", "rails")
     return {key: int(figures[key]) for key in PLAN_KEYS}
 
 

@@ -238,6 +238,29 @@ def parse_figures(text):
     return figures
 
 
+def read_plan(path, who, keys, planned, written, unit):
+    """A deck's own count of its work, one 'name = value' line each: what it meant to write
+    (planned) and what it wrote (written), among keys. Fails on a missing file, an unreadable
+    line, a missing key, or fewer written than planned."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"{who} left no plan: {error}") from error
+    plan = {}
+    for line in lines:
+        figures = parse_figures(line)
+        if len(figures) != 1:
+            raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
+        plan.update(figures)
+    missing = [key for key in keys if key not in plan]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    if plan[planned] < 1 or plan[written] != plan[planned]:
+        raise MeasurementError(f"{who} wrote {plan[written]:g} of the {plan[planned]:g} {unit} it meant to write")
+    return plan
+
+
 def emit(name, value, digits=4):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")

@@ -34,8 +34,7 @@ def blocks(folder, header, netlist):
 def transistor_point(folder, header, netlist):
     """The whole macro at the comparison point, from the function bench's own deck."""
     extract.simulate("function", FUNCTION_DECK, folder, header, netlist)
-    plan = rf.read_plan(folder, "function")
-    table = rf.checked_table(os.path.join(folder, "function.dat"), rf.COLUMNS, plan["record_stop"])
+    table, _ = rf.function_record(folder)
     point = rf.point_of(table)
     t = table["time"]
     start = t[-1] - RIPPLE_CYCLES / rf.FREQUENCY

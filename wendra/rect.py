@@ -7,7 +7,8 @@ from wendra.measure import emit
 
 
 def rect(folder):
-    points, _ = rf.sweep(folder, "rect")
+    plan = rf.read_plan(folder, "rect")
+    points, _ = rf.sweep(folder, "rect", plan)
     powers = rf.column(points, "pav_dbm")
     efficiencies = 100 * rf.column(points, "pce")
 
@@ -19,7 +20,7 @@ def rect(folder):
     emit("match_at_peak_pct", 100 * measure.interpolate(powers, rf.column(points, "match"), where))
     for point in points:
         emit(f"pce_{rf.tag(point['pav_dbm'])}_pct", 100 * point["pce"])
-    rf.emit_plan(rf.read_plan(folder, "rect"))
+    rf.emit_plan(plan)
 
 
 def main(argv):

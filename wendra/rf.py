@@ -25,25 +25,8 @@ PLAN_NAMES = ["points_planned", "points_written", "retries", "record_stop"]
 def read_plan(folder, name):
     """The plan that a deck writes after its runs: the points it meant to write, the points it
     wrote, how many runs it repeated, and where its records stop. Fails unless every point was written."""
-    path = os.path.join(folder, f"{name}_plan")
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"{name}: the deck wrote no plan of its points: {error}") from error
-    plan = {}
-    for line in lines:
-        figures = measure.parse_figures(line)
-        if len(figures) != 1:
-            raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
-        plan.update(figures)
-    missing = [key for key in PLAN_NAMES if key not in plan]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    planned, written = plan["points_planned"], plan["points_written"]
-    if planned < 1 or written != planned:
-        raise MeasurementError(f"{name}: the deck wrote {written:g} of the {planned:g} points it meant to write")
-    return plan
+    return measure.read_plan(os.path.join(folder, f"{name}_plan"), f"{name}: the deck", PLAN_NAMES,
+                             "points_planned", "points_written", "points")
 
 
 def checked_table(path, names, stop):
@@ -90,12 +73,10 @@ def point_of(table):
     }
 
 
-def sweep(folder, prefix, names=COLUMNS, plan=None):
+def sweep(folder, prefix, plan, names=COLUMNS):
     """Operating points of a sweep in rising available power, with the tables they came from.
 
-    The deck's plan (by default the one named after the prefix) gives how many points there
-    must be and where each record stops."""
-    plan = read_plan(folder, plan or prefix)
+    The deck's plan (read_plan) gives how many points there must be and where each record stops."""
     paths = sorted(glob.glob(os.path.join(folder, f"{prefix}_[0-9]*")))
     if len(paths) != plan["points_planned"]:
         raise MeasurementError(f"{len(paths)} {prefix} records in {folder}, where the deck planned {plan['points_planned']:g}")
@@ -121,9 +102,15 @@ def column(points, key):
 
 # BENCHES
 
-def function(folder):
+def function_record(folder):
+    """The function deck's one record, checked against its plan, and the plan."""
     plan = read_plan(folder, "function")
-    point = point_of(checked_table(os.path.join(folder, "function.dat"), COLUMNS, plan["record_stop"]))
+    return checked_table(os.path.join(folder, "function.dat"), COLUMNS, plan["record_stop"]), plan
+
+
+def function(folder):
+    table, plan = function_record(folder)
+    point = point_of(table)
     emit("vout_v", point["vout"])
     emit("pce_pct", 100 * point["pce"])
     emit("match_eff_pct", 100 * point["match"])
@@ -133,7 +120,8 @@ def function(folder):
 
 
 def pce(folder):
-    points, tables = sweep(folder, "pce", COLUMNS + STRESS_COLUMNS)
+    plan = read_plan(folder, "pce")
+    points, tables = sweep(folder, "pce", plan, COLUMNS + STRESS_COLUMNS)
     powers = column(points, "pav_dbm")
     efficiencies = 100 * column(points, "pce")
     where, best = measure.peak(powers, efficiencies)
@@ -147,17 +135,18 @@ def pce(folder):
     emit_drift(points)
     stresses = emit_stress(tables)
     emit_rating(powers, [max(stress.values()) for stress in stresses])
-    emit_plan(read_plan(folder, "pce"))
+    emit_plan(plan)
 
 
 def sense(folder):
-    points, _ = sweep(folder, "sense")
+    plan = read_plan(folder, "sense")
+    points, _ = sweep(folder, "sense", plan)
     powers = column(points, "pav_dbm")
     emit("pav_dbm", measure.level_crossing(powers, column(points, "vout"), 1.0))
     above = int(np.nonzero(column(points, "vout") >= 1.0)[0][0])
     emit("bracket_db", powers[above] - powers[above - 1])
     emit_drift(points)
-    emit_plan(read_plan(folder, "sense"))
+    emit_plan(plan)
 
 
 def emit_drift(points):
@@ -166,8 +155,9 @@ def emit_drift(points):
 
 
 def ratio(folder):
-    peer, _ = sweep(folder, "fx", plan="ratio")
-    own, _ = sweep(folder, "sb", plan="ratio")
+    plan = read_plan(folder, "ratio")
+    peer, _ = sweep(folder, "fx", plan)
+    own, _ = sweep(folder, "sb", plan)
     peer_powers = column(peer, "pav_dbm")
     peer_pce = column(peer, "pce")
     peer_peak, _ = measure.vertex(peer_powers, peer_pce)
@@ -178,7 +168,7 @@ def ratio(folder):
     emit("peer_peak_pce_pct", 100 * measure.peak(peer_powers, peer_pce)[1])
     emit("own_peak_pce_pct", 100 * measure.peak(column(own, "pav_dbm"), column(own, "pce"))[1])
     emit("own_pce_at_6db_pct", 100 * own_pce)
-    emit_plan(read_plan(folder, "ratio"))
+    emit_plan(plan)
 
 
 def clamp(folder):
