@@ -19,7 +19,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Results
 
-The figures below come from `signoff run --release` on each configuration at commit 2c47467 on 2026-12-24, run one after another in the work tree, outside CI: wendra SIGNOFF PASS (every row met, both planted faults caught; 875 s), wendra_rect SIGNOFF PASS (DRC in the KLayout deck and Magic, LVS, extraction, its row, its planted fault and the lock; 33 s) and crossings SIGNOFF PASS (every row met, the three power-good cases at the fs corners and the model at two cap pairings among them; 361 s). None of the three was held by a release bar; the open items of signoff/pending below are the project's own rows, which signoff does not judge. The CI run of commit b474f6c (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-24) took 21.3 minutes of wall time (1,280 s, all of it `make test`: 129 pytest cases passed, then the three configurations in turn), gave SIGNOFF PASS for crossings, wendra and wendra_rect, and wrote values.csv files equal line for line to those of the release runs, so the tables below are also those of the CI run. The commit after b474f6c changes only documents: this README, the design notes and the design review. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The figures below come from `signoff run --release` on each configuration at commit 2c47467 on 2026-12-24, run one after another in the work tree, outside CI: wendra SIGNOFF PASS (every row met, both planted faults caught; 875 s), wendra_rect SIGNOFF PASS (DRC in the KLayout deck and Magic, LVS, extraction, its row, its planted fault and the lock; 33 s) and crossings SIGNOFF PASS (every row met, the three power-good cases at the fs corners and the model at two cap pairings among them; 361 s). None of the three was held by a release bar; the open items of signoff/pending below are the project's own rows, which signoff does not judge. The CI run of commit c3be9f7 (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-24) took 21.2 minutes of wall time (1,271 s, all of it `make test`: 129 pytest cases passed, then the three configurations in turn), gave SIGNOFF PASS for crossings, wendra and wendra_rect, and wrote values.csv files equal line for line to those of the release runs, so the tables below are also those of the CI run. Between 2c47467 and c3be9f7 only documents and the posts' reading of the decks' plans changed; the posts print the same figures on the release runs' folders. The commit after c3be9f7 changes only this README. Transistor figures are from ngspice with junction areas. Benches of the whole macro simulate the capacitance extraction of the drawn rectifier core and the schematics of the other blocks, which carry estimated wire loads; signoff prints those rows as met "on the schematic", because not every block of the bench is drawn. The model's rows come from the model bench, which simulates the extracted core, the match, the limiter and the monitor as blocks at its corner, and compares the model with one run of the whole macro. The ratio row, which the specification holds on the schematic, compares the extracted core with the schematic peer. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing) and signoff/wendra_rect.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The rows are copied from the runs' build/signoff/wendra/spec/table.md, build/signoff/crossings/spec/table.md and build/signoff/wendra_rect/spec/table.md. All three planted faults were caught: the long divider segment by pg_hysteresis, the gate coupling capacitors on the same-side RF node by model_agreement, and the MP2 gate stub on the GP1 track by LVS.
 
