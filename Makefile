@@ -117,12 +117,17 @@ signoff: $(VENV)/ready layout
 lock:
 	signoff lock
 
-# the drawn rectifier core, in batch Magic with the kit's device generators
+# every drawn leaf, then the macro's top cell, in batch Magic with the kit's device generators
+LEAVES := $(basename $(notdir $(wildcard layout/wendra_*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/wendra_rect.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/wendra_rect.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s build/layout/wendra_rect.gds || { cat build/layout/magic.log; echo "layout: Magic wrote no build/layout/wendra_rect.gds" >&2; exit 1; }
+	@for cell in $(LEAVES) $(if $(wildcard layout/wendra.tcl),wendra); do \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
+		test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
