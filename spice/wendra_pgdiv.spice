@@ -14,8 +14,4 @@ XRB BOT VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=116 ; 2 units, TAP = 9/16 VOUT
 * HYSTERESIS SWITCH
 XMSW BOT PGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under 5% of 0.86 MOhm at ss_cold
 
-* WIRE ESTIMATES
-CWTAP TAP VSS 5f
-CWBOT BOT VSS 2f
-
 .ends wendra_pgdiv
