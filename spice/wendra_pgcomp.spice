@@ -70,10 +70,4 @@ XNPB PGB ARMED VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1
 XIN PG PGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds PG low at low VOUT
 XIP PG PGB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* WIRE ESTIMATES
-CWFIRST FIRST VSS 2f
-CWMIRROR MIRROR VSS 3f
-CWARMED ARMED VSS 2f
-CWPG PG VSS 5f
-CWPGB PGB VSS 5f
 .ends wendra_pgcomp
