@@ -117,7 +117,7 @@ signoff: $(VENV)/ready layout
 lock:
 	signoff lock
 
-# every drawn leaf, then the macro's top cell, in batch Magic with the kit's device generators
+# every drawn leaf, then the macro's top cell and its LEF, in batch Magic with the kit's device generators
 LEAVES := $(basename $(notdir $(wildcard layout/wendra_*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -128,6 +128,9 @@ layout:
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
 	done
+	@if [ -f layout/wendra.tcl ]; then \
+		test -s build/layout/wendra.lef || { cat build/layout/wendra.log; echo "layout: Magic wrote no build/layout/wendra.lef" >&2; exit 1; }; \
+	fi
 
 clean:
 	rm -rf build

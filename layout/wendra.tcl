@@ -1,0 +1,153 @@
+# The leaves are read as written, so the macro holds exactly the cells that were checked alone.
+gds readonly true
+foreach leaf {wendra_match wendra_rect wendra_limiter_sense wendra_limiter_clamp wendra_pgdiv wendra_pgcomp} {
+    gds read build/layout/$leaf.gds
+}
+
+cellname create wendra
+load wendra
+units microns
+snap internal
+drc off
+
+# HELPERS
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc place {cell x y {orientation 0}} {
+    getcell $cell $orientation child 0 0 parent $x $y
+    identify $cell
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# FLOOR PLAN
+# The match and the core sit on one vertical axis (x = 0) above the RF pins on the south edge.
+# The limiter's halves run in a row above the core, flipped so that their VOUT rail faces it,
+# and the divider and the comparator share their VSS rail from above. VREF and PG leave on the
+# north edge, VSS on the west strap and VOUT on the east strap.
+
+set match_height 17.14
+set row_width 153.5
+set west [expr {-$row_width / 2}]
+set east [expr {$row_width / 2}]
+set strap 2.5
+set edge_west [expr {$west - 0.5 - $strap}]
+set edge_east [expr {$east + 0.5 + $strap}]
+
+set match_top -5.5
+set south [expr {$match_top - $match_height}]
+set limiter_bottom 26.5
+set limiter_top [expr {$limiter_bottom + 24.0}]
+set monitor_bottom [expr {$limiter_top + 1.0}]
+set divider_gap 3.0
+set comparator_x [expr {$west + 34.4 + $divider_gap}]
+set north [expr {$monitor_bottom + 38.2}]
+
+place wendra_rect 0 0
+place wendra_match 0 $south
+place wendra_limiter_sense $west $limiter_top v
+place wendra_limiter_clamp [expr {$west + 142.5}] $limiter_top v
+place wendra_pgdiv $west $monitor_bottom
+place wendra_pgcomp $comparator_x $monitor_bottom
+
+# RF PATH
+# The match's m4 straps continue straight up into the core and drop onto its RF tracks.
+foreach x {-5.0 5.0} {
+    rect m4 [expr {$x - 0.2}] $match_top [expr {$x + 0.2}] 3.74
+    via3 $x 3.55
+}
+
+# VSS
+# The match's ring and the core's source rail meet a strap between them, which runs west to
+# the VSS strap on the macro's edge and on east past the RFN strap, so that both RF straps
+# cross it alike.
+set vss_low -4.5
+set vss_high -3.0
+rect m1 $edge_west $vss_low 28.67 $vss_high
+rect m1 -0.5 [expr {$match_top - 0.4}] 0.5 $vss_low
+rect m1 -0.5 $vss_high 0.5 -2.015
+rect m1 $edge_west $vss_low [expr {$edge_west + $strap}] [expr {$monitor_bottom + 2.0}]
+rect m1 $edge_west [expr {$limiter_top - 2.0}] $west $limiter_top
+rect m1 $edge_west $monitor_bottom $west [expr {$monitor_bottom + 2.0}]
+
+# The rails of the two rows are bridged in short pieces, so that no m1 grows wider than 3 um,
+# where the wide-metal spacing would reach into the leaves.
+foreach x {-70.0 -50.0 -20.0 10.0 40.0 66.0} {
+    rect m1 [expr {$x - 1.0}] $limiter_top [expr {$x + 1.0}] $monitor_bottom
+}
+
+# VOUT
+# The core's output rises to the limiter's rail, which carries the clamp current east to the
+# VOUT strap. The comparator's rail meets the strap too, and the divider's top rail comes down
+# through the gap beside the comparator.
+rect m1 -1.0 24.5 1.0 [expr {$limiter_bottom + 0.5}]
+rect m1 $east $limiter_bottom $edge_east [expr {$limiter_bottom + 2.0}]
+rect m1 [expr {$edge_east - $strap}] $limiter_bottom $edge_east [expr {$monitor_bottom + 19.0}]
+rect m1 [expr {$comparator_x + 109.2}] [expr {$monitor_bottom + 17.0}] $edge_east [expr {$monitor_bottom + 19.0}]
+set riser [expr {$comparator_x - $divider_gap + 0.5}]
+rect m1 $riser [expr {$monitor_bottom + 17.0}] [expr {$riser + 2.0}] $north
+rect m1 [expr {$comparator_x - $divider_gap}] [expr {$north - 2.0}] $riser $north
+rect m1 [expr {$riser + 2.0}] [expr {$monitor_bottom + 17.0}] $comparator_x [expr {$monitor_bottom + 19.0}]
+
+# TAP AND PGB
+# The divider's m2 ports meet the comparator's m3 ports across the gap.
+set divider_east [expr {$west + 34.4}]
+set pgb_x [expr {$divider_east + 0.75}]
+set tap_x [expr {$divider_east + 1.85}]
+set pgb_from [expr {$monitor_bottom + 4.3}]
+set tap_from [expr {$monitor_bottom + 3.4}]
+set pgb_to [expr {$monitor_bottom + 8.0}]
+set tap_to [expr {$monitor_bottom + 5.6}]
+rect m2 $divider_east [expr {$pgb_from - 0.15}] [expr {$pgb_x + 0.15}] [expr {$pgb_from + 0.15}]
+rect m2 [expr {$pgb_x - 0.15}] [expr {$pgb_from - 0.15}] [expr {$pgb_x + 0.15}] $pgb_to
+via2 $pgb_x $pgb_to
+rect m3 $pgb_x [expr {$pgb_to - 0.15}] $comparator_x [expr {$pgb_to + 0.15}]
+rect m2 $divider_east [expr {$tap_from - 0.15}] [expr {$tap_x + 0.15}] [expr {$tap_from + 0.15}]
+rect m2 [expr {$tap_x - 0.15}] [expr {$tap_from - 0.15}] [expr {$tap_x + 0.15}] $tap_to
+via2 $tap_x $tap_to
+rect m3 $tap_x [expr {$tap_to - 0.15}] $comparator_x [expr {$tap_to + 0.15}]
+
+# VREF AND PG
+# Both rise from the comparator's north edge to the macro's.
+set comparator_top [expr {$monitor_bottom + 19.0}]
+foreach x {75.75 76.75} {
+    set x [expr {$comparator_x + $x}]
+    rect m2 [expr {$x - 0.07}] [expr {$comparator_top - 0.3}] [expr {$x + 0.07}] $comparator_top
+    rect m2 [expr {$x - 0.15}] $comparator_top [expr {$x + 0.15}] $north
+}
+
+# PORTS
+set vref_x [expr {$comparator_x + 75.75}]
+set pg_x [expr {$comparator_x + 76.75}]
+pin RFP m4 -5.2 $south -4.8 [expr {$south + 0.4}] 1
+pin RFN m4 4.8 $south 5.2 [expr {$south + 0.4}] 2
+pin VOUT m1 [expr {$edge_east - $strap}] 30.0 $edge_east 32.0 3
+pin VREF m2 [expr {$vref_x - 0.15}] [expr {$north - 0.4}] [expr {$vref_x + 0.15}] $north 4
+pin PG m2 [expr {$pg_x - 0.15}] [expr {$north - 0.4}] [expr {$pg_x + 0.15}] $north 5
+pin VSS m1 $edge_west 10.0 [expr {$edge_west + $strap}] 12.0 6
+
+select top cell
+gds write build/layout/wendra.gds
+lef write build/layout/wendra.lef -hide
+quit -noprompt
