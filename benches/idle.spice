@@ -1,4 +1,5 @@
 WENDRA idle: limiter and monitor current at the rail with no RF
+.include spice/wendra_limiter.spice
 
 * rail ramped up from zero so the monitor settles as in use, then held
 VOUT VOUT 0 pwl(0 0 10u {vdd})

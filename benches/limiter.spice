@@ -1,4 +1,6 @@
 WENDRA limiter current against VOUT
+.include spice/wendra_limiter.spice
+
 XDUT VOUT 0 wendra_limiter
 VOUT VOUT 0 {vdd}
 

@@ -1,5 +1,6 @@
 WENDRA model: limiter and monitor current against VOUT
 .include benches/board.spice
+.include spice/wendra_limiter.spice
 
 VLIM VLIM 0 0
 XLIM VLIM 0 wendra_limiter
