@@ -4,6 +4,12 @@ foreach leaf {wendra_match wendra_rect wendra_limiter_sense wendra_limiter_clamp
     gds read build/layout/$leaf.gds
 }
 
+# The match's height follows CM, so it is read from the cell.
+load wendra_match
+units microns
+select top cell
+set match_height [lindex [box values] 3]
+
 cellname create wendra
 load wendra
 units microns
@@ -47,7 +53,6 @@ proc via3 {x y} {
 # and the divider and the comparator share their VSS rail from above. VREF and PG leave on the
 # north edge, VSS on the west strap and VOUT on the east strap.
 
-set match_height 17.14
 set row_width 153.5
 set west [expr {-$row_width / 2}]
 set east [expr {$row_width / 2}]
