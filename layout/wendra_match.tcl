@@ -59,7 +59,7 @@ proc via3 {x y} {
 
 set top_gate [generate sky130_fd_pr__nfet_03v3_nvt nt {w 5 l 0.5 nf 6 topc 1 botc 0 guard 0}]
 set bottom_gate [generate sky130_fd_pr__nfet_03v3_nvt nb {w 5 l 0.5 nf 6 topc 0 botc 1 guard 0}]
-set cm_side 7.5
+set cm_side 6.0
 set mim [generate sky130_fd_pr__cap_mim_m3_1 cm [list w $cm_side l $cm_side]]
 set mim_y [expr {$cm_side / 2 + 0.93}]
 
@@ -146,7 +146,7 @@ foreach x $unit_x cell $unit_cell {
 # RF STRAPS
 # Both straps run the full height of the cell on m4, so the top cell joins the pins below to
 # the rectifier above in straight lines. On m3 they would pass within 1.34 um of the capm
-# (capm.11), since the 7.5 um plate does not fit between them.
+# (capm.11), since the plate does not fit between them.
 set south 0.0
 set north [expr {$row_y + $ring_y + 0.475}]
 foreach side {-1 1} {
