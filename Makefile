@@ -96,13 +96,19 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install -q numpy scipy scikit-rf pytest matplotlib
 	touch $@
 
+# The configurations run side by side, so that one's short benches fill the cores that
+# another's long model runs leave idle; their logs are printed in turn once all have ended.
 signoff: $(VENV)/ready layout
 	@mkdir -p build
-	@status=0; \
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & echo $$! > build/signoff-$$name.pid; \
+	done; \
+	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		wait $$(cat build/signoff-$$name.pid); code=$$?; \
 		echo "== signoff run $$config"; \
-		signoff run $$config > build/signoff-$$name.log 2>&1; code=$$?; \
 		cat build/signoff-$$name.log; \
 		verdict=$$(tail -n 1 build/signoff-$$name.log); \
 		case "$$verdict" in \

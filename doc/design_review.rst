@@ -14,7 +14,7 @@ first runs at the locked corners were read the same way (row M1). The move of
 the node capacitance into an antiparallel MOS pair, in place of the trim, was
 reviewed by a reviewer with the specification and the changed plan, who
 simulated a copy with the lvt pair (rows N1 to N4). The native pair that was
-built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). Each finding
+built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). The plan for drawing the whole macro was reviewed by a reviewer with the specification, the plan's Layout section and the design as it stood, without simulation, and the plan was changed for each finding (rows L1 to L5). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -404,3 +404,53 @@ project that covers it. Rows marked "not built yet" stay in
        The CI run of b474f6c, with the model at both pairings and the
        longer function and ratio runs, took 21.3 minutes.
      - The CI time in the README
+   * - L1
+     - A divider drawn from sixteen res_xhigh_po units and two dummies
+       extracts as eighteen nonlinear devices where the schematic has three.
+       At about 0.6 s per simulated microsecond for each unit, every
+       transient of the whole macro would take about 2.2 times as long and CI
+       would pass 45 minutes.
+     - serious
+     - Each segment is one res_xhigh_po snake, the three side by side between
+       dummies, so the extraction holds three resistors like the schematic.
+       ESTIMATE_L1
+     - The CI time in the README; ``pgdiv_hysteresis`` in
+       ``signoff/wendra_leaves.toml`` and the pgood rows on the extraction
+   * - L2
+     - With the leaves listed alone, every bench of the whole macro would
+       join the leaf extractions through ideal nets, so the top cell's RF
+       wiring would never be simulated. At ff, 70 C, cap high the function
+       margin was 38 mV and 0.49 dB.
+     - serious
+     - wendra has its layout key in ``signoff/wendra.toml`` and
+       ``signoff/crossings.toml``, so every bench that instantiates the macro
+       simulates its flat extraction, and the model bench's comparison runs
+       read it too. RETUNE_L2
+     - function and sense at the locked corners and the pairings, on the flat
+       extraction
+   * - L3
+     - Five more configurations, each running its DRC, LVS, extraction and
+       three corners in series, would not fit the 30 minutes of CI.
+     - moderate
+     - The six drawn leaves share ``signoff/wendra_leaves.toml``, each row
+       naming its cell, and the top cell has ``signoff/wendra_macro.toml``.
+       The top cannot join the leaves' configuration, because a listed
+       parent takes every bench that instantiates it, and the match's row
+       then no longer reads the match alone. ESTIMATE_L3
+     - The CI time in the README
+   * - L4
+     - ``pgdiv_long_segment`` patched only the schematic, so once the divider
+       was drawn its copy would simulate the unchanged layout and the faults
+       check would fail.
+     - serious
+     - The patch lengthens the segment in the layout script as well, and its
+       entry rebuilds the layout with ``make layout``.
+     - The faults check of ``signoff/wendra.toml``
+   * - L5
+     - ``spice/wendra.spice`` held only ``.subckt wendra``, so a configuration
+       that lists the macro could not read its schematic.
+     - serious
+     - ``spice/wendra.spice`` includes the five leaf files. The model bench
+       puts the extracted cells ahead of a deck's includes, because ngspice
+       keeps the first definition of a subcircuit.
+     - LVS of the whole macro in ``signoff/wendra_macro.toml``

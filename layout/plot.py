@@ -1,4 +1,5 @@
-"""Generates doc/wendra_rect_layout.png from build/layout/wendra_rect.gds."""
+"""Draws a built layout into a PNG: by default the core, build/layout/wendra_rect.gds into
+doc/wendra_rect_layout.png; `plot.py build/layout/wendra.gds doc/wendra_layout.png` draws the macro."""
 
 import os
 import sys

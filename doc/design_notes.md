@@ -20,6 +20,16 @@ Failures met while designing, each with its cause and fix.
 - **PCE falls from 68% at -16 dBm to 22% at 0 dBm without the limiter holding VOUT** (pce bench at tt with `signoff sim`, before the limiter was added). The NMOS pair is still conventionally cross-coupled and conducts backwards once the swing exceeds VOUT, and RFB burns a²/(2 RFB) with a growing gate swing. The self-biased PMOS still leaves the rectifier 1.74 times the peer's PCE at 6 dB above the peer's peak at 50 kOhm (ratio bench, tt, same run).
 
 - **PCE at the 1 V point sits 13 points below the peak** (53.6% at -10 dBm against 66.9% at -16 dBm at tt). A scratch bench at tt that splits the pin power (2026-12-24) gave, at -13 and -10 dBm, RFB1 and RFB2 together 8.9% and 7.5% of the pin power (a gate swing of 0.53 and 0.72 V on 128 kOhm), the limiter and monitor about 2%, and the rest of the rectifier, conduction and reverse conduction of MN and MP, 26% and 37%. The fall above the peak is therefore the devices' reverse conduction, which grows with VOUT, and not RFB. One attempt with MN at 8/0.15 instead of 12/0.15 gave 67.1%, 63.1% and 53.3% at -16, -13 and -10 dBm against 66.9%, 62.1% and 53.6% (three-point pce bench, tt), which does not move the peak, so MN stays at 12/0.15. RFB cannot grow much further, since the rectifier's bias resistor is specified near 100 kOhm.
+- **The drawn match detuned the node by about 11%, and CM is now 6 x 6 um** (function bench with `signoff sim` on the macro's flat extraction, 2026-12-25, commit 6fa84cb and three copies of it that differ only in CM). The match's own wiring and the junctions of its drawn units raise the differential node capacitance from 304 to 337 fF (a scratch small-signal deck of the match alone at 433 MHz, tt, not committed), and the function bench fell from 1.235 to 1.065 V at tt. VOUT at -10 dBm into 50 kOhm, at tt, ss_cold, ff_hot, ss/0 C/cap low, ff/70 C/cap high, tt/cap high and tt/cap low:
+
+  | CM (um) | tt | ss_cold | ff_hot | ss, cap low | ff, cap high | tt, cap high | tt, cap low |
+  |---|---|---|---|---|---|---|---|
+  | 7.5 | 1.065 | 0.971 | 1.031 | 1.191 | 0.858 | 0.952 | 1.156 |
+  | 6.7 | 1.198 | 1.167 | 1.105 | 1.239 | 1.009 | 1.132 | 1.220 |
+  | 6.35 | 1.222 | 1.225 | 1.113 | 1.197 | 1.060 | 1.188 | 1.206 |
+  | 6.0 | 1.218 | 1.252 | 1.105 | 1.108 | 1.096 | 1.221 | 1.164 |
+
+  At 6.0 um the two pairings that pull the node apart (ss with cap low, ff with cap high) sit within 12 mV of each other, and every corner holds 1.096 V or more.
 
 ## Limiter
 
@@ -40,14 +50,6 @@ Failures met while designing, each with its cause and fix.
 - **Thresholds moved by 13 mV at ff_hot** because the reference watch PMOS leaked off TAP at L = 0.5 um. Its L is now 1 um and it is the smallest device, which also stopped a 14 mV kick into TAP from VREF ramps.
 - **PG reached 0.55 V at ff_hot with VREF at 0 and VOUT at 0.4 to 0.55 V**, because the watch node swings only to VOUT/2. A full-swing inverter (REFLOST) now resets the arming node.
 - **rise_v moved with the time step (0.897 to 0.900 V)** because PG's switching current dipped the bench's rail through its 1 kOhm. The bench rail carries 100 pF.
-
-## Layout
-
-- **The first DRC run failed capm.2b_a and capm.11**, met3 of the resistor ties too close to the MIM plates. The resistors moved up by 0.3 um.
-- **A first planted layout slip also broke DRC.** A gate via of an inner NMOS moved to the wrong RF track was caught by LVS but left a met3 notch, so it was not a clean slip. The planted fault now moves one gate stub of MP2 onto the GP1 track, which LVS alone catches. Joining RFB2 to GP1, the other obvious slip, would also short GP1 to GP2 through CP4's top plate in this floorplan.
-- **Magic reports two problems when it writes the GDS**, a disagreement between parent and child cells on the resistors' RPM layer. The RPM written is the same as a lone resistor's, and both DRC decks pass, so the message is left as it is and noted in the script.
-- **The drawn core adds about 18 fF to each RF node**, of which 10.5 fF is the bottom plate of its CP to substrate and about 7.5 fF wiring to VSS and VOUT. Magic also counts 39 fF of met4 over met3 in parallel with each CP, about 4% more coupling. The extracted RFP and RFN agree within 0.05 fF.
-
 - **At fs, 0 C the reference watch fails three ways** (pgood bench at the range crossings, `signoff sim`, 2026-12-24): PG pulses high with VREF at 0 while VOUT climbs through 0.84 V (late copy, every res/cap pairing), and on a slow ramp to 1.95 V with VREF present PG drops at 1.76 to 1.86 V. At fs, 70 C a slow ramp with VREF at 0 gives a pulse at 0.61 to 0.64 V. The inverter behind the watch reads WATCH (about VOUT/2) as low against its fast pfet, and at the top of the rail XMW1 lifts WATCH with TAP near 1.1 V. The pgood bench now ramps a copy to 1.95 V and back (pg_top_held) and one with VREF at 0 (pg_noref_low), and the three fs cases are rows of signoff/crossings.toml. Not fixed yet.
 - **A mended watch cleared the fs cases but lost start-up at ss.** REFOK pulled up through a half copy of the comparator's bias (2/4, with XMW3 at 4 um), and XMW8 in series below XMW1 with its body on VOUT, held every pgood row at every crossing and at the locked corners. At ss, 0 C with low resistance and cap low VOUT passed 0.9 V by 0.6 us, REFOK rose only after BELOW had fallen, the fast arming window was missed, and PG stayed low for 5 us (crossing configuration, startup bench). A full copy with XMW3 at 8 um lost start-up at ss_cold as well. The comparator is back to its earlier watch. A 0.42/4 copy and XMW3 at 12 um had also missed start-up at ss_cold.
 - **The reference watch now holds WATCH at a full rail** (pgood, startup and idle benches with `signoff sim` on 2026-12-24). WATCH is pulled down by an nfet with its gate on VREF (XMW1) against ten times the off current of a like nfet with its gate on VSS (XMW2), mirrored onto WATCH by a 1:4 pfet pair, so the decision compares two nfets of one type and no level rests on an nfet-to-pfet ratio. WATCH sits at VOUT with VREF absent and at VSS with VREF present, and REFOK and REFLOST are plain inverters driven by full levels. A 3 x 3 um MIM carries WATCH up with VOUT while the rail ramps. Every pgood row now holds at the locked corners and at the four pgood crossings, including the three fs cases (rise_v 0.8971 to 0.9002 V, hyst_v 0.0998 to 0.1030 V), PG rises 0.51 to 0.67 us into start-up at the locked corners and the four cap pairings, and the idle current is 0.836 uA at tt.
@@ -58,6 +60,24 @@ Failures met while designing, each with its cause and fix.
 - **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider, so XMW1 keeps its own well.
 - **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
 - **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet. The new reference watch (below) leaves the figure at 1.505 uA at ff, 70 C, low resistance, 1.0 V (idle bench with `signoff sim`, 2026-12-24), since it adds only the off currents of its nfets.
+
+## Layout
+
+- **The first DRC run failed capm.2b_a and capm.11**, met3 of the resistor ties too close to the MIM plates. The resistors moved up by 0.3 um.
+- **A first planted layout slip also broke DRC.** A gate via of an inner NMOS moved to the wrong RF track was caught by LVS but left a met3 notch, so it was not a clean slip. The planted fault now moves one gate stub of MP2 onto the GP1 track, which LVS alone catches. Joining RFB2 to GP1, the other obvious slip, would also short GP1 to GP2 through CP4's top plate in this floorplan.
+- **Magic reports two problems when it writes the GDS**, a disagreement between parent and child cells on the resistors' RPM layer. The RPM written is the same as a lone resistor's, and both DRC decks pass, so the message is left as it is and noted in the script.
+- **The drawn core adds about 18 fF to each RF node**, of which 10.5 fF is the bottom plate of its CP to substrate and about 7.5 fF wiring to VSS and VOUT. Magic also counts 39 fF of met4 over met3 in parallel with each CP, about 4% more coupling. The extracted RFP and RFN agree within 0.05 fF.
+- **The match's RF straps could not run on m3.** At x = -5 and +5 um they passed within 1.34 um of CM's capm (capm.11, Magic) and 1.2 um of its plate (capm.2b_a), because the plate does not fit between them. Both straps run on m4 over the full height of the match, and the top cell drops them onto the core's m3 tracks with one via3 each.
+- **The generator's tap ring around each native unit split the native implant** into pieces closer than 0.7 um (hvntm.2). The four units of the pair are generated without rings, and one drawn ring encloses the row, so the native implant and the thick oxide are one region each. Magic then reports nine disagreements between parent and child on the HVI layer while writing the match; the HVI written is one region and both DRC decks pass.
+- **The match's m3 bridge left 0.1 um notches** against the 0.5 um via2 pads (m3.2). The bridge segments are 0.5 um wide.
+- **The match is not balanced to the femtofarad.** In its own extraction RFP carries 5.48 fF to VSS and RFN 7.81 fF, 2.34 fF apart, because CM's bottom plate lies on RFN; the two pins share 20.1 fF of wiring between them. The imbalance is 0.7% of the 337 fF node.
+- **The divider's first dummies extracted as two more res_xhigh_po elements**, generated two-finger snakes with both ends on VSS. The dummies are now strips of the resistor's poly with no contacts, which extract as nothing, so the divider extracts as its three resistors (LVS: 4 devices, 4 ports).
+- **The divider's switch drain sat 0.045 um from the VSS rail** (met1.2) after the generator moved its source and drain metal down with no bottom contact. The switch moved up to y = 2.9 um, with its ring on the rail.
+- **The comparator's guard rings overlapped in part** where devices of different heights abutted, which broke the contact spacing and Magic's rule against partly overlapping subcells. Rings abut only between equal devices, with 0.5 um gaps elsewhere. Two notches on one net (met2 at a jog of two drains, met1 at XMW3's gate tie) were closed by moving a via 0.2 um and running the tie to the middle of the drain contact.
+- **The comparator's input pair is drawn as halves of w = 1 um**, ABBA with dummies, and netgen merges them to the schematic's 2/3. The kit models the narrower fingers with other parameters, and the idle bench fell from 0.836 to 0.797 uA at tt with the drawn comparator (`signoff sim`, 2026-12-25).
+- **The top cell's VSS rails broke the wide-metal spacing** (m1.3ab and met1.3b) when the rails of the limiter row and the monitor row were bridged across their whole length, which made a 5 um piece of m1 whose 0.28 um spacing reached the divider's switch. The rows are bridged in 2 um pieces, and the VOUT riser beside the comparator is 2 um wide.
+- **The match's height follows CM**, so the top cell reads it from the match's layout instead of holding a number.
+- **The loop bench needs a storage capacitance**, so the drawn limiter's row runs it at 20 and 100 pF like the locked row.
 
 ## Benches
 
