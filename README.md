@@ -1,8 +1,19 @@
 # WENDRA
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, and on chip a MIM shunt beside an antiparallel pair of native NMOS capacitors whose spread runs against the MIM's), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. The rectifier core is drawn (layout/wendra_rect.tcl, 57.3 x 28.1 um) and the benches simulate its capacitance extraction. The other blocks are simulated from their schematics. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, and on chip a MIM shunt beside an antiparallel pair of native NMOS capacitors whose spread runs against the MIM's), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. Every block is drawn by a short Magic script in layout/, and the top cell (layout/wendra.tcl) places the six leaves into a hard macro of 159.5 x 110.84 um with its pins on the edges, from which `make layout` also writes a LEF abstract. Benches of the whole macro simulate the macro's flat capacitance extraction, with the top cell's wiring, and the block benches simulate the leaves' own extractions. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-![wendra_rect layout](doc/wendra_rect_layout.png)
+![WENDRA layout](doc/wendra_layout.png)
+
+The RF pins enter on the south edge into the match and, above it on the same axis, the rectifier core. The limiter's two halves run in a row above the core, and the divider and the comparator sit on top. Coordinates are from the macro's lower-left corner, as in the LEF.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| RFP | south | met4 | x = 74.75, 0.4 wide |
+| RFN | south | met4 | x = 84.75, 0.4 wide |
+| VSS | west | met1 | y = 16.64 to 74.64, 2.5 wide |
+| VOUT | east | met1 | y = 47.64 to 91.64, 2.5 wide |
+| VREF | north | met2 | x = 116.15, 0.3 wide |
+| PG | north | met2 | x = 117.15, 0.3 wide |
 
 ```
  antenna, 50 Ohm balanced                  WENDRA macro

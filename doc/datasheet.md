@@ -1,6 +1,6 @@
 # WENDRA datasheet
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) and an antiparallel pair of native NMOS capacitors across the pins complete the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The rectifier core is drawn (57.3 x 28.1 um), and every figure of the whole macro below simulates its capacitance extraction with the other blocks as schematics.
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) and an antiparallel pair of native NMOS capacitors across the pins complete the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The macro is drawn in full (159.5 x 110.84 um, 17,679 um2) and delivered as a GDS and a LEF abstract, both built by `make layout`. Every figure of the whole macro below simulates the macro's flat capacitance extraction, and the block figures simulate the extraction of their leaves.
 
 ## Block diagram
 
@@ -19,15 +19,17 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| RFP, RFN | analog in | balanced RF input, each pin through half of the outside coil to the antenna |
-| VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load |
-| VREF | analog in | 0.45 V reference of the power-good monitor, from the chip |
-| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT |
-| VSS | ground | ground of every block |
+| Port | Direction | Function | Edge | Layer |
+|---|---|---|---|---|
+| RFP, RFN | analog in | balanced RF input, each pin through half of the outside coil to the antenna | south, at x = 74.75 and 84.75 um | met4, 0.4 um |
+| VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load | east, y = 47.64 to 91.64 um | met1, 2.5 um |
+| VREF | analog in | 0.45 V reference of the power-good monitor, from the chip | north, at x = 116.15 um | met2, 0.3 um |
+| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT | north, at x = 117.15 um | met2, 0.3 um |
+| VSS | ground | ground of every block | west, y = 16.64 to 74.64 um | met1, 2.5 um |
 
-The match is not trimmed, so the macro has no trim ports and no code is found at test. The node capacitance is a fixed MIM of 7.5 x 7.5 um and a pair of nfet_03v3_nvt of 60/0.5, whose oxide spread runs against the MIM's at the locked corners.
+Positions are from the macro's lower-left corner, as in the LEF. The RF pins are the ends of two m4 straps on one axis through the match into the core. Route RFP and RFN to them as a short symmetric pair, because the match is a resonance with a loaded Q near 20, and any capacitance added at the pins detunes it.
+
+The match is not trimmed, so the macro has no trim ports and no code is found at test. The node capacitance is a fixed MIM of 6 x 6 um and a pair of nfet_03v3_nvt of 60/0.5, whose oxide spread runs against the MIM's at the locked corners.
 
 ## Operating conditions
 
