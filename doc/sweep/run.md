@@ -6,11 +6,11 @@ We solve the macro model at every locked corner from -25 to +5 dBm in 0.5 dB ste
 
 | Item | Value |
 |---|---|
-| Commit | b49032c, with uncommitted changes to README.md, signoff/pending |
-| Date | 2026-12-24 21:38 UTC |
-| Wall time of make sweep | 300 s for the block runs and the model (model alone 11 s) |
+| Commit | 792d037, clean tree |
+| Date | 2026-12-25 02:01 UTC |
+| Wall time of make sweep | 436 s for the block runs and the model (model alone 11 s) |
 | Points | 915 |
-| Failed points | 12 |
+| Failed points | 14 |
 
 ## Failed points
 
@@ -19,7 +19,7 @@ A point fails when the model finds no operating point inside the grid of block r
 | Corner | Points | Failed | VOUT under the grid | Past the grid | Other |
 |---|---|---|---|---|---|
 | tt | 305 | 1 | 1 | 0 | 0 |
-| ss_cold | 305 | 11 | 11 | 0 | 0 |
+| ss_cold | 305 | 13 | 13 | 0 | 0 |
 | ff_hot | 305 | 0 | 0 | 0 | 0 |
 
 ## Limiter onset
