@@ -6,19 +6,19 @@ The pce points of the whole macro are swept every 2 dB from -20 to 0 dBm into 50
 
 | Item | Value |
 |---|---|
-| Commit | b49032c, clean tree |
-| Date | 2026-12-24 21:42 UTC |
-| Wall time of make directions | 567 s |
+| Commit | 7bdebe9, clean tree |
+| Date | 2026-12-25 02:13 UTC |
+| Wall time of make directions | 727 s |
 | Runs repeated with a 10 ps step | 0 |
 
 ## Largest difference of VOUT
 
 | Corner | Largest difference (mV) | At (dBm) | Largest PCE difference (points) | Within 10 mV |
 |---|---|---|---|---|
-| tt | 7.01 | -20 | 0.86 | yes |
-| ss_cold | 8.70 | -20 | 0.95 | yes |
-| ff_hot | 6.18 | -20 | 0.70 | yes |
-| ss_cold_clow | 3.87 | -20 | 0.33 | yes |
-| ff_hot_chigh | 12.02 | -20 | 1.66 | no |
-| tt_chigh | 11.82 | -20 | 1.52 | no |
-| tt_clow | 4.72 | -20 | 0.53 | yes |
+| tt | 5.61 | -20 | 0.67 | yes |
+| ss_cold | 5.70 | -20 | 0.57 | yes |
+| ff_hot | 4.71 | -20 | 0.55 | yes |
+| ss_cold_clow | 3.83 | -20 | 0.28 | yes |
+| ff_hot_chigh | 12.52 | -20 | 1.42 | no |
+| tt_chigh | 8.51 | -20 | 1.08 | yes |
+| tt_clow | 4.49 | -20 | 0.48 | yes |
