@@ -18,33 +18,12 @@ drc off
 
 # HELPERS
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/devices.tcl
 
-proc place {cell x y {orientation 0}} {
-    getcell $cell $orientation child 0 0 parent $x $y
-    identify $cell
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
+# a port on a piece of metal drawn in the top cell, where the extraction looks for it
+proc edge_pin {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    pin $name $layer $x1 $y1 $x2 $y2 $index
 }
 
 # FLOOR PLAN
@@ -69,12 +48,12 @@ set divider_gap 3.0
 set comparator_x [expr {$west + 34.4 + $divider_gap}]
 set north [expr {$monitor_bottom + 38.2}]
 
-place wendra_rect 0 0
-place wendra_match 0 $south
-place wendra_limiter_sense $west $limiter_top v
-place wendra_limiter_clamp [expr {$west + 142.5}] $limiter_top v
-place wendra_pgdiv $west $monitor_bottom
-place wendra_pgcomp $comparator_x $monitor_bottom
+place wendra_rect XRECT 0 0
+place wendra_match XMATCH 0 $south
+place wendra_limiter_sense XSENSE $west $limiter_top v
+place wendra_limiter_clamp XCLAMP [expr {$west + 142.5}] $limiter_top v
+place wendra_pgdiv XDIV $west $monitor_bottom
+place wendra_pgcomp XCMP $comparator_x $monitor_bottom
 
 # RF PATH
 # The match's m4 straps continue straight up into the core and drop onto its RF tracks.
@@ -145,12 +124,12 @@ foreach x {75.75 76.75} {
 # PORTS
 set vref_x [expr {$comparator_x + 75.75}]
 set pg_x [expr {$comparator_x + 76.75}]
-pin RFP m4 -5.2 $south -4.8 [expr {$south + 0.4}] 1
-pin RFN m4 4.8 $south 5.2 [expr {$south + 0.4}] 2
-pin VOUT m1 [expr {$edge_east - $strap}] 30.0 $edge_east 32.0 3
-pin VREF m2 [expr {$vref_x - 0.15}] [expr {$north - 0.4}] [expr {$vref_x + 0.15}] $north 4
-pin PG m2 [expr {$pg_x - 0.15}] [expr {$north - 0.4}] [expr {$pg_x + 0.15}] $north 5
-pin VSS m1 $edge_west 10.0 [expr {$edge_west + $strap}] 12.0 6
+edge_pin RFP m4 -5.2 $south -4.8 [expr {$south + 0.4}] 1
+edge_pin RFN m4 4.8 $south 5.2 [expr {$south + 0.4}] 2
+edge_pin VOUT m1 [expr {$edge_east - $strap}] 30.0 $edge_east 32.0 3
+edge_pin VREF m2 [expr {$vref_x - 0.15}] [expr {$north - 0.4}] [expr {$vref_x + 0.15}] $north 4
+edge_pin PG m2 [expr {$pg_x - 0.15}] [expr {$north - 0.4}] [expr {$pg_x + 0.15}] $north 5
+edge_pin VSS m1 $edge_west 10.0 [expr {$edge_west + $strap}] 12.0 6
 
 select top cell
 gds write build/layout/wendra.gds

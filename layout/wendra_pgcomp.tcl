@@ -6,48 +6,13 @@ drc off
 
 # HELPERS
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/devices.tcl
 
-proc generate {gencell name parameters} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell $name {*}$parameters
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    return $cell
-}
-
-# place a generated cell with its origin at x y
-proc place {cell name x y {orientation 0}} {
-    getcell $cell $orientation child 0 0 parent $x $y
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-proc via1 {x y} {
+# via1 with its m1 pad cut to the via in y, for the tight m1 of the device columns
+proc via1_narrow {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc vwire {layer x y1 y2} {
@@ -134,7 +99,7 @@ proc tie {name side} {
 # met2 from a terminal to a track at y, with the via onto met3 moved by dx ("-" for none)
 proc stub {name side y {dx 0} {shift 0}} {
     lassign [at $name $side $shift] x y0
-    via1 $x $y0
+    via1_narrow $x $y0
     vwire m2 $x $y0 $y
     if {$dx eq "-"} {
         return $x
@@ -147,8 +112,8 @@ proc stub {name side y {dx 0} {shift 0}} {
 proc link {lower side1 upper side2} {
     lassign [at $lower $side1] x y1
     lassign [at $upper $side2] x2 y2
-    via1 $x $y1
-    via1 $x $y2
+    via1_narrow $x $y1
+    via1_narrow $x $y2
     vwire m2 $x $y1 $y2
     return $x
 }
@@ -273,8 +238,8 @@ track 6.4 [stub XM1a r 6.4] [stub XM1b l 6.4] [stub XML1a r 6.4] [stub XML1b l 6
 set x1 [link XM2a r XML2a r]
 set x2 [link XM2b l XML2b l]
 lassign [at XML2a g] dummy y
-via1 $x1 $y
-via1 $x2 $y
+via1_narrow $x1 $y
+via1_narrow $x2 $y
 track 10.4 [drop $x1 10.4] [stub XMS g 10.4 0 -9.195] 81.0
 
 # VREF
@@ -335,14 +300,14 @@ rect m4 71.81 5.0 72.19 8.99
 via3 72.0 8.8
 via2 74.75 3.9
 vwire m2 74.75 3.9 18.0
-via1 74.75 18.0
+via1_narrow 74.75 18.0
 
 # XCM: top plate to MIRROR, bottom plate to VSS
 rect m4 80.81 7.0 81.19 10.59
 via3 81.0 10.4
 via2 84.2 2.8
 vwire m2 84.2 2.8 1.0
-via1 84.2 1.0
+via1_narrow 84.2 1.0
 
 # XCA: top plate to ARMED, bottom plate to VSS
 via3 91.3 9.6
@@ -350,7 +315,7 @@ rect m4 91.11 9.4 93.4 9.8
 via2 107.6 2.8
 via2 107.6 4.0
 vwire m2 107.6 4.0 1.0
-via1 107.6 1.0
+via1_narrow 107.6 1.0
 
 # RAILS
 rect m1 0 0 $width 2.0

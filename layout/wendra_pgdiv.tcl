@@ -6,37 +6,7 @@ drc off
 
 # HELPERS
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc generate {gencell name parameters} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell $name {*}$parameters
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    return $cell
-}
-
-# place a generated cell with its origin at x y
-proc place {cell name x y {orientation 0}} {
-    getcell $cell $orientation child 0 0 parent $x $y
-    identify $name
-}
-
-proc pin {name layer x y index} {
-    box values $x $y $x $y
-    label $name c $layer
-    port make $index
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/devices.tcl
 
 # DEVICES
 # Every snake has fingers of 28.8 um, two to a 58 um unit, and an even count, so both of
@@ -137,10 +107,10 @@ set x1 [expr {([finger_x 15] + [finger_x 16]) / 2.0}]
 rect m2 $x1 [expr {$tap_y - 0.15}] $width [expr {$tap_y + 0.15}]
 
 # PORTS
-pin VOUT m1 [expr {$width / 2.0}] [expr {$height - 1.0}] 1
-pin PGB m2 [expr {$width - 0.15}] $pgb_y 2
-pin TAP m2 [expr {$width - 0.15}] $tap_y 3
-pin VSS m1 [expr {$width / 2.0}] 1.0 4
+pin VOUT m1 [expr {$width / 2.0}] [expr {$height - 1.0}] [expr {$width / 2.0}] [expr {$height - 1.0}] 1
+pin PGB m2 [expr {$width - 0.15}] $pgb_y [expr {$width - 0.15}] $pgb_y 2
+pin TAP m2 [expr {$width - 0.15}] $tap_y [expr {$width - 0.15}] $tap_y 3
+pin VSS m1 [expr {$width / 2.0}] 1.0 [expr {$width / 2.0}] 1.0 4
 
 select top cell
 gds write build/layout/wendra_pgdiv.gds

@@ -6,54 +6,12 @@ drc off
 
 # HELPERS
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/devices.tcl
 
 # the same rectangle and its mirror image about x = 0
 proc pair {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-
-proc generate {gencell name parameters} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell $name {*}$parameters
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    return $cell
-}
-
-# place a generated cell with its origin at x y
-proc place {cell name x y {orientation 0}} {
-    getcell $cell $orientation child 0 0 parent $x $y
-    identify $name
-}
-
-proc pin {name layer x y index} {
-    box values $x $y $x $y
-    label $name c $layer
-    port make $index
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # DEVICES
@@ -179,10 +137,10 @@ rect m1 -8.13 [expr {$vout_end - 0.175}] 8.13 [expr {$vout_end + 0.175}]
 rect m1 -0.3 10.2 0.3 [expr {$vout_end + 0.175}]
 
 # PORTS
-pin RFP m3 -5.0 3.55 1
-pin RFN m3 5.0 3.55 2
-pin VOUT m1 0.0 20.0 3
-pin VSS m1 0.0 -2.13 4
+pin RFP m3 -5.0 3.55 -5.0 3.55 1
+pin RFN m3 5.0 3.55 5.0 3.55 2
+pin VOUT m1 0.0 20.0 0.0 20.0 3
+pin VSS m1 0.0 -2.13 0.0 -2.13 4
 
 # Magic reports that parent and child disagree on the resistors' RPM layer while writing.
 # The RPM it writes equals that of a lone resistor, and both DRC decks pass.
