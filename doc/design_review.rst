@@ -413,7 +413,16 @@ project that covers it. Rows marked "not built yet" stay in
      - serious
      - Each segment is one res_xhigh_po snake, the three side by side between
        dummies, so the extraction holds three resistors like the schematic.
-       ESTIMATE_L1
+       The dummies are contactless strips of the resistor's poly, which
+       extract as nothing. Estimate for separate units: fifteen more
+       nonlinear elements at about 0.6 s per simulated microsecond each
+       (design notes, Benches: 20 s per microsecond for sixteen units at a
+       20 ps step, about half that at today's 40 ps) add about 30 s to each
+       3.4 us function run,
+       which takes 47 s on the flat extraction today, so the whole-macro
+       transients (about 7,000 of the 11,400 CPU seconds of CI) would take
+       about 1.65 times as long, and CI would grow by about 9 minutes to
+       near 38.
      - The CI time in the README; ``pgdiv_hysteresis`` in
        ``signoff/wendra_leaves.toml`` and the pgood rows on the extraction
    * - L2
@@ -425,7 +434,11 @@ project that covers it. Rows marked "not built yet" stay in
      - wendra has its layout key in ``signoff/wendra.toml`` and
        ``signoff/crossings.toml``, so every bench that instantiates the macro
        simulates its flat extraction, and the model bench's comparison runs
-       read it too. RETUNE_L2
+       read it too. The drawn match raised the differential node capacitance
+       by about 11%, and CM was retuned on the flat extraction from 7.5 to
+       6 um (design notes, Rectifier and match): the function bench reads
+       1.096 V or more at every locked corner and pairing, and sense -10.53
+       dBm or lower.
      - function and sense at the locked corners and the pairings, on the flat
        extraction
    * - L3
@@ -436,7 +449,14 @@ project that covers it. Rows marked "not built yet" stay in
        naming its cell, and the top cell has ``signoff/wendra_macro.toml``.
        The top cannot join the leaves' configuration, because a listed
        parent takes every bench that instantiates it, and the match's row
-       then no longer reads the match alone. ESTIMATE_L3
+       then no longer reads the match alone. The four configurations run
+       side by side in ``make signoff``. Estimate for a configuration per
+       drawn cell: in the runs of 3b8c792 the two analog configurations took
+       53 and 54 s one after another, each spending about 10 s on DRC, LVS
+       and extraction and the rest on its rows, so seven configurations in
+       series would add about 3 to 5 minutes, and side by side well under a
+       minute; the long pole of CI is the whole macro's rows in
+       ``signoff/wendra.toml``, not the drawn cells' checks.
      - The CI time in the README
    * - L4
      - ``pgdiv_long_segment`` patched only the schematic, so once the divider

@@ -49,43 +49,44 @@ Available power is the source's available power. PCE is the load's power over th
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors with the drawn core extracted ("extracted core"), or from block schematics. Figures of the whole macro and of the model are from `signoff run signoff/wendra.toml --release` at commit 2c47467 (2026-12-24), with MP1/MP2 at 24/0.38. The 100 kOhm figures and the curves are from `make curves` at commit 59c6c3d, the same design with the same benches but for the function and ratio decks, which neither reads (datasheet/runs.md).
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors on the macro's flat extraction ("macro"), or from transistors on the extraction of the leaves that the bench instantiates ("leaves"). Figures of the whole macro, the blocks and the model are from the CI run of commit @COMMIT@ (2026-12-25), the run that the README's results table names. The 100 kOhm figures and the curves are from `make curves` at commit 7bdebe9 (datasheet/runs.md).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -12.01 | -11.23 | dBm | extracted core |
-| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.117 | 1.235 | | V | extracted core |
-| PCE | -10 dBm, 50 kOhm | 41.9 | 54.0 | 60.2 | % | extracted core |
-| Match efficiency | -10 dBm, 50 kOhm | 51.5 | 56.4 | 59.4 | % | extracted core |
-| Peak PCE | 50 kOhm | 60.7 | 65.0 | 65.0 | % | extracted core |
-| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 64.5 | | 65.1 | % | extracted core |
-| Peak PCE | 100 kOhm (`make curves`) | 55.7 | 60.2 | 60.2 | % | extracted core |
-| Available power of peak PCE | 50 kOhm | -17 | -16 | -11 | dBm | extracted core |
-| Available power of peak PCE | 100 kOhm (`make curves`) | -19 | -18 | -17 | dBm | extracted core |
-| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.99 | 8.17 | 18.3 | | model |
-| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.39 | 0.75 | 1.39 | points | model and extracted core |
-| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.30 | 0.41 | 0.57 | mV | model |
-| Ripple on VOUT | as above | 0.41 | 0.46 | 0.59 | mV | extracted core |
-| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.681 | 1.739 | 1.785 | V | extracted core |
-| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.503 | 0.512 | 0.543 | us | extracted core |
-| Idle current | limiter and monitor at 1.2 V, no RF | | 0.836 | | uA | schematic |
-| Limiter knee | VOUT where the limiter takes 0.9 uA | 1.261 | 1.370 | 1.450 | V | schematic |
-| Limiter current | VOUT = 1.95 V | 916 | 1136 | 1285 | uA | schematic |
-| PG rising threshold | | 0.8978 | 0.8992 | 0.9002 | V | schematic |
-| PG rising threshold, mismatch | tt, 8 seeds | 0.8871 | | 0.9094 | V | schematic |
-| PG hysteresis | | 0.0998 | 0.1013 | 0.1030 | V | schematic |
-| Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.4 | deg | schematic |
-| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 14.1 | | 24.4 | ns | extracted core |
+| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -11.70 | -11.06 | dBm | macro |
+| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.105 | 1.218 | | V | macro |
+| PCE | -10 dBm, 50 kOhm | 41.6 | 52.8 | 57.7 | % | macro |
+| Match efficiency | -10 dBm, 50 kOhm | 54.9 | 56.0 | 58.5 | % | macro |
+| Peak PCE | 50 kOhm | 59.9 | 64.6 | 64.6 | % | macro |
+| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 64.3 | | 64.9 | % | macro |
+| Peak PCE | 100 kOhm (`make curves`) | 55.2 | 60.1 | 60.1 | % | macro |
+| Available power of peak PCE | 50 kOhm | -17 | -15 | -15 | dBm | macro |
+| Available power of peak PCE | 100 kOhm (`make curves`) | -18 | -17 | -16 | dBm | macro |
+| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.71 | 6.54 | 13.0 | | model |
+| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.14 | 0.72 | 1.45 | points | model and macro |
+| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.31 | 0.39 | 0.54 | mV | model |
+| Ripple on VOUT | as above | 0.41 | 0.44 | 0.58 | mV | macro |
+| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.681 | 1.741 | 1.789 | V | macro |
+| Highest VOUT | 0 dBm, 100 kOhm, 20 pF, from zero | 1.681 | 1.741 | 1.789 | V | macro |
+| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.555 | 0.578 | 0.578 | us | macro |
+| Idle current | limiter and monitor at 1.2 V, no RF | | 0.797 | | uA | leaves |
+| Limiter knee | VOUT where the limiter takes 0.9 uA | 1.260 | 1.370 | 1.451 | V | leaves |
+| Limiter current | VOUT = 1.95 V | 908 | 1133 | 1288 | uA | leaves |
+| PG rising threshold | | 0.8989 | 0.9007 | 0.9030 | V | leaves |
+| PG rising threshold, mismatch | tt, 8 seeds | 0.8923 | | 0.9128 | V | leaves |
+| PG hysteresis | | 0.1022 | 0.1043 | 0.1080 | V | leaves |
+| Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.6 | deg | leaves |
+| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 13.3 | | 23.6 | ns | macro |
 
-The sensitivity row of the specification is met at every corner with 1.23 dB to spare at ff_hot, and at the cap-corner pairings with 0.59 dB at ff, 70 C, cap high (`signoff run signoff/crossings.toml --release` at commit 2c47467, where the output at -10 dBm there reads 1.046 V). The dynamic range meets its limit of 4 at ff_hot with 0.985 to spare.
+The sensitivity row of the specification is met at every corner with 1.06 dB to spare at ff_hot, and at the cap-corner pairings with 0.53 dB at ss, 0 C, cap low, where the output at -10 dBm reads 1.108 V (1.096 V at ff, 70 C, cap high). The dynamic range meets its limit of 4 at ff_hot with 0.705 to spare.
 
-At the cap pairings of the same crossings run the model agrees with the transistors at -10 dBm into 50 kOhm within 1.25 points at ss, 0 C, low resistance, cap low and 1.43 points at ff, 70 C, resistors and caps high, and its dynamic range there is 9.67 and 4.49. The model's operating point, the one reached from zero, lies 16 and 19 mV from the settled VOUT of a transistor start from zero on 20 pF at the same two corners.
+At the cap pairings of the same run the model agrees with the transistors at -10 dBm into 50 kOhm within 1.36 points at ss, 0 C, low resistance, cap low and 1.21 points at ff, 70 C, resistors and caps high, and its dynamic range there is 8.51 and 4.61. The model's operating point lies 34 and 9 mV from the settled VOUT of a transistor start from zero on 20 pF at the same two corners.
 
-Swept upwards from 0 V and downwards from the clamp level (`make directions` at commit b49032c, doc/directions), VOUT of the two directions agrees within 3.8 mV from -18 to 0 dBm at the three locked corners and the four cap pairings, so no second state of the match showed at these points. At -20 dBm the directions differ by 3.9 to 12.0 mV, because 600 cycles on 100 pF are short of the 5 us time constant of the load and both are still moving towards each other.
+Swept upwards from 0 V and downwards from the clamp level (`make directions` at commit 7bdebe9, doc/directions), VOUT of the two directions agrees within 4.13 mV from -18 to 0 dBm at the three locked corners and the four cap pairings, so no second state of the match showed at these points. At -20 dBm the directions differ by 3.83 to 12.52 mV, because 600 cycles on 100 pF are short of the 5 us time constant of the load and both are still moving towards each other. The 12.52 mV at ff, 70 C, cap high is over the 10 mV that the match is held to, and it stands in signoff/pending.
 
 ## Curves
 
-The curves name their runs in datasheet/runs.md: `make curves` at commit 59c6c3d (2026-12-24), with the native pair in the match and MP1/MP2 at 24/0.38, and the model from `make sweep`'s block runs of the same design. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines (the 100 kOhm sweeps start at -24 dBm, where their peak lies below the -18 dBm of the 50 kOhm sweeps):
+The curves name their runs in datasheet/runs.md: `make curves` at commit 7bdebe9 (2026-12-25) on the drawn macro, whose tree held the uncommitted records of `make directions` (hence `-dirty` there), and the model from `make sweep`'s block runs at 8ae4605, the same design. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines (the 100 kOhm sweeps start at -24 dBm, where their peak lies below the -18 dBm of the 50 kOhm sweeps):
 
 ![PCE and VOUT](datasheet/pce.png)
 
@@ -97,22 +98,40 @@ The limiter's current against VOUT, from the model's block runs:
 
 ![limiter](datasheet/limiter.png)
 
-The model over the whole sweep (-25 to +5 dBm, 30 to 300 kOhm, limiter connected) is in sweep/, with its PCE and VOUT plots and the power at which the limiter starts to clamp. The drawn core:
-
-![core layout](wendra_rect_layout.png)
+The model over the whole sweep (-25 to +5 dBm, 30 to 300 kOhm, limiter connected) is in sweep/, with its PCE and VOUT plots and the power at which the limiter starts to clamp.
 
 The match efficiency against trim code is not given, because the match is not trimmed.
 
+## Layout
+
+The macro is 159.5 x 110.84 um. The RF pins enter on the south edge into the match and, on the same axis above it, the rectifier core, so that RFP and RFN see mirrored wiring. The limiter's halves run in a row above the core, with the VOUT rail that carries the clamp current to the east strap, and the divider and the comparator sit on top, with VREF and PG on the north edge. The macro's GDS and LEF come from `make layout` (build/layout/wendra.gds and wendra.lef). Every leaf and the top cell pass DRC in the kit's KLayout deck and in Magic, and LVS in netgen. On the flat extraction RFP carries 20.36 fF to VSS and RFN 22.14 fF; the 1.78 fF between them is the bottom plate of CM, which lies on RFN, and the top cell's straps add about 1.05 fF to each pin alike.
+
+![macro layout](wendra_layout.png)
+
+The rectifier core, drawn with both halves interdigitated about the RF axis:
+
+![core layout](wendra_rect_layout.png)
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| wendra | 159.5 x 110.84 | 17,679 |
+| wendra_match | 23.71 x 15.83 | 375 |
+| wendra_rect | 57.34 x 28.12 | 1,612 |
+| wendra_limiter_sense | 142.5 x 24.0 | 3,420 |
+| wendra_limiter_clamp | 11.0 x 24.0 | 264 |
+| wendra_pgdiv | 34.4 x 38.2 | 1,314 |
+| wendra_pgcomp | 109.2 x 19.0 | 2,075 |
+
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). Both rows are from `make curves` at commit 59c6c3d; the 50 kOhm row equals the release run's pce bench at 2c47467.
+The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). Both rows are from `make curves` at commit 7bdebe9; the 50 kOhm row equals the pce bench of the CI run that the electrical characteristics come from.
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 50 kOhm | -10.71 dBm | -10.68 dBm | -9.78 dBm |
-| 100 kOhm | -11.80 dBm | -11.86 dBm | -10.69 dBm |
+| 50 kOhm | -10.50 dBm | -10.70 dBm | -9.65 dBm |
+| 100 kOhm | -11.50 dBm | -11.82 dBm | -10.53 dBm |
 
-Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each corner, and at tt and ss_cold below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.14 V at 0 dBm into 100 kOhm at ss_cold, clamp bench of the release run). The NMOS (and with them the pair's oxide, rated for 3.3 V) cross 1.95 V gate to drain between -5.7 and -3.4 dBm (computed from the records of `make curves`, 50 and 100 kOhm), and the limiter's clamp stays within it up to 0 dBm, the top of the pce bench.
+Into 50 kOhm these ratings lie only 1.0 to 1.4 dB above the sensitivity of each corner, and at tt and ss_cold below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.14 V at 0 dBm into 100 kOhm at ss_cold, clamp bench). The NMOS (and with them the pair's oxide, rated for 3.3 V) reach 2.13 to 2.24 V gate to drain at 0 dBm into 50 kOhm (pce bench), and the limiter's clamp stays within 1.95 V up to 0 dBm, the top of the pce bench.
 
 ## Known limitations
 
@@ -120,4 +139,4 @@ Into 50 kOhm these ratings lie only 1.2 to 1.5 dB above the sensitivity of each 
 - The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. At ff_hot the limiter takes 0.9 uA at 1.26 V, so the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load there without a few percent of its current going to the limiter.
 - With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
 - A VREF lost while PG is high is seen slowly: PG drops about 0.1 ms after VREF falls to 0 at tt and ss_cold, and 3.5 us at ff_hot (a scratch deck with VREF stepped from 0.45 V to 0 at VOUT = 1.2 V). No row covers this case.
-- The limiter and the monitor take up to 1.61 uA at 1.0 V at 70 C (sf and ff with low resistance), over the 1.5 uA that the specification allows at 1.2 V at tt.
+- The limiter and the monitor take 1.535 uA at 1.0 V at sf, 70 C, low resistance, and 1.458 uA at ff, 70 C (idle bench on the drawn leaves), against the 1.5 uA that the specification allows at 1.2 V at tt.

@@ -40,6 +40,7 @@ Failures met while designing, each with its cause and fix.
 - **The old stack clamped only 236 uA at 1.95 V at fs, 0 C, low resistance**, where the nfet threshold sits 27 mV above tt. The single diode gives 470 uA there, and 1.775 V peak at 0 dBm into 100 kOhm. The corner is now a row of signoff/crossings.toml.
 - **With the long diode, VOUT creeps up by 10 to 40 mV for several microseconds after a start from zero at 0 dBm** (1.57 V at 1 us, 1.73 V at 4 us and 1.742 V from 6 us on at tt, 20 pF, scratch run of 12 us). The fast rise couples onto the diode's inner nodes through its gate capacitance, and they discharge through the stack's sub-microampere current. The clamp bench therefore ends with a run from the operating point at its end level (vout_settled_v), and vout_max_v is the larger of the peak and that level. The load-step bench starts from the operating point near the clamp level rather than from zero.
 - **The loop bench could not find the limiter's two halves**, because signoff supplies only listed cells that a deck instantiates. The deck includes the limiter's file itself.
+- **The drawn limiter keeps its loop margin.** The bottom resistor is one res_high_po snake of 20 segments (extracted l = 2,438 um against 2,440), whose model puts about 170 fF of substrate capacitance on GATE, and the halves' wiring adds about 28 fF more against the 3 fF estimate that the schematic carried. The loop bench on the extracted halves reads 89.5 to 94.6 deg on 20 and 100 pF over the locked corners, against 89.5 to 94.4 deg on the schematic, and the clamp bench from zero on 20 pF at 0 dBm peaks at 1.681 to 1.789 V, and at 1.843 V at ss, 0 C, low resistance (CI run of 8ae4605).
 
 ## Power-good monitor
 
@@ -70,7 +71,7 @@ Failures met while designing, each with its cause and fix.
 - **The match's RF straps could not run on m3.** At x = -5 and +5 um they passed within 1.34 um of CM's capm (capm.11, Magic) and 1.2 um of its plate (capm.2b_a), because the plate does not fit between them. Both straps run on m4 over the full height of the match, and the top cell drops them onto the core's m3 tracks with one via3 each.
 - **The generator's tap ring around each native unit split the native implant** into pieces closer than 0.7 um (hvntm.2). The four units of the pair are generated without rings, and one drawn ring encloses the row, so the native implant and the thick oxide are one region each. Magic then reports nine disagreements between parent and child on the HVI layer while writing the match; the HVI written is one region and both DRC decks pass.
 - **The match's m3 bridge left 0.1 um notches** against the 0.5 um via2 pads (m3.2). The bridge segments are 0.5 um wide.
-- **The match is not balanced to the femtofarad.** In its own extraction RFP carries 5.48 fF to VSS and RFN 7.81 fF, 2.34 fF apart, because CM's bottom plate lies on RFN; the two pins share 20.1 fF of wiring between them. The imbalance is 0.7% of the 337 fF node.
+- **The match is not balanced to the femtofarad.** In its own extraction, with CM at 6 um, RFP carries 5.48 fF to VSS and RFN 7.25 fF, 1.77 fF apart, because CM's bottom plate lies on RFN, and the two pins share 18.0 fF of wiring between them. On the macro's flat extraction the pins carry 20.36 and 22.14 fF to VSS, the same 1.78 fF apart, so the top cell's RF straps add about 1.05 fF to each pin alike (extractions of the CI run of 8ae4605). The imbalance is about 0.5% of the 340 fF that the model finds at the pins at tt.
 - **The divider's first dummies extracted as two more res_xhigh_po elements**, generated two-finger snakes with both ends on VSS. The dummies are now strips of the resistor's poly with no contacts, which extract as nothing, so the divider extracts as its three resistors (LVS: 4 devices, 4 ports).
 - **The divider's switch drain sat 0.045 um from the VSS rail** (met1.2) after the generator moved its source and drain metal down with no bottom contact. The switch moved up to y = 2.9 um, with its ring on the rail.
 - **The comparator's guard rings overlapped in part** where devices of different heights abutted, which broke the contact spacing and Magic's rule against partly overlapping subcells. Rings abut only between equal devices, with 0.5 um gaps elsewhere. Two notches on one net (met2 at a jog of two drains, met1 at XMW3's gate tie) were closed by moving a via 0.2 um and running the tie to the middle of the drain contact.
@@ -93,6 +94,7 @@ Failures met while designing, each with its cause and fix.
 - **With the creep bound the ratio bench failed, and the gate-coupling fault went uncaught** (`signoff run signoff/wendra.toml --release` at commit 59c6c3d, 2026-12-24). The self-biased rectifier of the ratio bench, without its limiter, relaxed from its 3 pF preset with a time constant of about 0.5 us, so VOUT crept by 11.1 mV across the averaged window at -4 dBm and 21 mV at 0 dBm. With the planted fault on the gate coupling, the function run inside the model bench crept by 10.0 mV at tt and 11.5 mV at ss_cold (time constants 0.63 and 0.87 us), so the model bench gave no figure and model_agreement could not go from pass to fail. Both decks now run 1 us on 100 pF before their record begins: the ratio bench's worst creep falls to 2.75 mV at 50 kOhm and 3.06 mV at 100 kOhm (computed from its records) and its row reads 1.763, the function bench reads 1.236 V at ss_cold with 1.4 mV of creep, and the fault's model bench misses model_agreement by 16 points at tt and 62 at ss_cold (`signoff sim` of each, 2026-12-24).
 - **`make curves` failed at 100 kOhm at tt and ff_hot** (2026-12-24, commit b49032c), because the pce post refuses a best point at the end of the sweep and the peak into 100 kOhm lies at or below -18 dBm, the bottom of the sweep. The bottom is now a deck parameter (pbottom, -18 dBm by default), and `make curves` sets it to -24 dBm at 100 kOhm, where the peaks fall at -19 to -17 dBm.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
+- **The flat extraction made every RF transient of the whole macro about 40% slower** (the function bench at tt took 42 s against 30 s on the schematic leaves and the drawn core, ngspice alone on one core, 2026-12-25). Magic extracts a device per finger, so the native pair runs as 24 instances instead of 2 and the clamp as 10 instead of 1, and the extraction adds 134 capacitors. Merging the native fingers in a copy of the netlist gave 37 s, and dropping the capacitors as well 32.6 s. The configuration wendra took 1,717 s alone (`signoff run` at 3b8c792), 1,110 s of it rows and 606 s the planted faults, of which about 600 s was the gate-coupling fault rerunning the model bench at three corners. That fault is now caught by the function row (0.23 to 0.50 V against the 1 V limit), and the four configurations run side by side in `make signoff`, so CI took 1,735 s (CI run of 8ae4605).
 
 ## Model
 
@@ -140,3 +142,5 @@ CP3/CP4 and RFB1/RFB2 were left at 21 x 21 um and 128 kOhm: the smaller coupling
 - **Limiter diode bias.** The plan asks for diodes near their zero-temperature-coefficient current at the knee. The single 2/120 diode drifts by 0.7 mV/K, because a diode at that current would drop about 1.5 V and put the knee near 1.9 V at tt.
 - **Start-up time.** The plan expects VOUT to cross 0.9 V 1.2 to 2 us after RF is applied. The start-up bench crossed it at 0.35 to 0.48 us, and PG rose at 0.51 to 0.66 us (CI run of adb2838), because the rectifier's input resistance stays low while the 20 pF charges.
 - **Clamp current.** The plan budgets 300 to 500 uA from the rectifier at 0 dBm into 100 kOhm. At ss_cold the macro settled at 1.84 V with about 125 uA from the rectifier (CI run of adb2838), so the clamp current row holds a larger figure than the rectifier can deliver there.
+- **CM size.** The plan's Match section gives CM as 7.5 x 7.5 um. The drawn match raised the node capacitance by about 11%, and CM is 6 x 6 um after the retune on the macro's flat extraction that the plan's Layout section asks for.
+- **Two analog configurations.** The drawn leaves share signoff/wendra_leaves.toml and the top cell has signoff/wendra_macro.toml. A listed parent takes every bench that instantiates it, so with the top cell in the leaves' configuration the match's row would read the whole macro's extraction instead of the match's.
