@@ -94,7 +94,7 @@ Failures met while designing, each with its cause and fix.
 - **With the creep bound the ratio bench failed, and the gate-coupling fault went uncaught** (`signoff run signoff/wendra.toml --release` at commit 59c6c3d, 2026-12-24). The self-biased rectifier of the ratio bench, without its limiter, relaxed from its 3 pF preset with a time constant of about 0.5 us, so VOUT crept by 11.1 mV across the averaged window at -4 dBm and 21 mV at 0 dBm. With the planted fault on the gate coupling, the function run inside the model bench crept by 10.0 mV at tt and 11.5 mV at ss_cold (time constants 0.63 and 0.87 us), so the model bench gave no figure and model_agreement could not go from pass to fail. Both decks now run 1 us on 100 pF before their record begins: the ratio bench's worst creep falls to 2.75 mV at 50 kOhm and 3.06 mV at 100 kOhm (computed from its records) and its row reads 1.763, the function bench reads 1.236 V at ss_cold with 1.4 mV of creep, and the fault's model bench misses model_agreement by 16 points at tt and 62 at ss_cold (`signoff sim` of each, 2026-12-24).
 - **`make curves` failed at 100 kOhm at tt and ff_hot** (2026-12-24, commit b49032c), because the pce post refuses a best point at the end of the sweep and the peak into 100 kOhm lies at or below -18 dBm, the bottom of the sweep. The bottom is now a deck parameter (pbottom, -18 dBm by default), and `make curves` sets it to -24 dBm at 100 kOhm, where the peaks fall at -19 to -17 dBm.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
-- **The flat extraction made every RF transient of the whole macro about 40% slower** (the function bench at tt took 42 s against 30 s on the schematic leaves and the drawn core, ngspice alone on one core, 2026-12-25). Magic extracts a device per finger, so the native pair runs as 24 instances instead of 2 and the clamp as 10 instead of 1, and the extraction adds 134 capacitors. Merging the native fingers in a copy of the netlist gave 37 s, and dropping the capacitors as well 32.6 s. The configuration wendra took 1,717 s alone (`signoff run` at 3b8c792), 1,110 s of it rows and 606 s the planted faults, of which about 600 s was the gate-coupling fault rerunning the model bench at three corners. That fault is now caught by the function row (0.23 to 0.50 V against the 1 V limit), and the four configurations run side by side in `make signoff`, so CI took 1,735 s (CI run of 8ae4605).
+- **The flat extraction made every RF transient of the whole macro about 40% slower** (the function bench at tt took 42 s against 30 s on the schematic leaves and the drawn core, ngspice alone on one core, 2026-12-25). Magic extracts a device per finger, so the native pair runs as 24 instances instead of 2 and the clamp as 10 instead of 1, and the extraction adds 134 capacitors. Merging the native fingers in a copy of the netlist gave 37 s, and dropping the capacitors as well 32.6 s. The configuration wendra took 1,717 s alone (`signoff run` at 3b8c792), 1,110 s of it rows and 606 s the planted faults, of which about 600 s was the gate-coupling fault rerunning the model bench at three corners. That fault is now caught by the function row (0.23 to 0.50 V against the 1 V limit), and the four configurations run side by side in `make signoff`, so CI took 1,735 s (CI run of 8ae4605) and 1,569 s at 188dd51.
 
 ## Model
 
