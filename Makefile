@@ -129,14 +129,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	@mkdir -p build/layout
-	@for cell in $(LEAVES) $(if $(wildcard layout/wendra.tcl),wendra); do \
+	@for cell in $(LEAVES) wendra; do \
 		rm -f build/layout/$$cell.gds; \
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
 	done
-	@if [ -f layout/wendra.tcl ]; then \
-		test -s build/layout/wendra.lef || { cat build/layout/wendra.log; echo "layout: Magic wrote no build/layout/wendra.lef" >&2; exit 1; }; \
-	fi
+	@test -s build/layout/wendra.lef || { cat build/layout/wendra.log; echo "layout: Magic wrote no build/layout/wendra.lef" >&2; exit 1; }
 
 clean:
 	rm -rf build

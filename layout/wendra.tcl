@@ -1,14 +1,21 @@
 # The leaves are read as written, so the macro holds exactly the cells that were checked alone.
+set leaves {wendra_match wendra_rect wendra_limiter_sense wendra_limiter_clamp wendra_pgdiv wendra_pgcomp}
 gds readonly true
-foreach leaf {wendra_match wendra_rect wendra_limiter_sense wendra_limiter_clamp wendra_pgdiv wendra_pgcomp} {
+foreach leaf $leaves {
     gds read build/layout/$leaf.gds
 }
 
-# The match's height follows CM, so it is read from the cell.
-load wendra_match
+# Sizes are read from the leaves, so the floor plan follows a redrawn leaf (the match's height
+# follows CM, for one).
 units microns
-select top cell
-set match_height [lindex [box values] 3]
+foreach leaf $leaves {
+    load $leaf
+    select top cell
+    lassign [box values] left bottom right top
+    set width($leaf) [expr {$right - $left}]
+    set height($leaf) [expr {$top - $bottom}]
+    set right_edge($leaf) $right
+}
 
 cellname create wendra
 load wendra
@@ -32,7 +39,8 @@ proc edge_pin {name layer x1 y1 x2 y2 index} {
 # and the divider and the comparator share their VSS rail from above. VREF and PG leave on the
 # north edge, VSS on the west strap and VOUT on the east strap.
 
-set row_width 153.5
+set sense_width $width(wendra_limiter_sense)
+set row_width [expr {$sense_width + $width(wendra_limiter_clamp)}]
 set west [expr {-$row_width / 2}]
 set east [expr {$row_width / 2}]
 set strap 2.5
@@ -40,18 +48,21 @@ set edge_west [expr {$west - 0.5 - $strap}]
 set edge_east [expr {$east + 0.5 + $strap}]
 
 set match_top -5.5
-set south [expr {$match_top - $match_height}]
+set south [expr {$match_top - $height(wendra_match)}]
 set limiter_bottom 26.5
-set limiter_top [expr {$limiter_bottom + 24.0}]
+set limiter_top [expr {$limiter_bottom + $height(wendra_limiter_sense)}]
 set monitor_bottom [expr {$limiter_top + 1.0}]
 set divider_gap 3.0
-set comparator_x [expr {$west + 34.4 + $divider_gap}]
-set north [expr {$monitor_bottom + 38.2}]
+set divider_east [expr {$west + $width(wendra_pgdiv)}]
+set comparator_x [expr {$divider_east + $divider_gap}]
+set comparator_east [expr {$comparator_x + $width(wendra_pgcomp)}]
+set comparator_top [expr {$monitor_bottom + $height(wendra_pgcomp)}]
+set north [expr {$monitor_bottom + $height(wendra_pgdiv)}]
 
 place wendra_rect XRECT 0 0
 place wendra_match XMATCH 0 $south
 place wendra_limiter_sense XSENSE $west $limiter_top v
-place wendra_limiter_clamp XCLAMP [expr {$west + 142.5}] $limiter_top v
+place wendra_limiter_clamp XCLAMP [expr {$west + $sense_width}] $limiter_top v
 place wendra_pgdiv XDIV $west $monitor_bottom
 place wendra_pgcomp XCMP $comparator_x $monitor_bottom
 
@@ -68,7 +79,7 @@ foreach x {-5.0 5.0} {
 # cross it alike.
 set vss_low -4.5
 set vss_high -3.0
-rect m1 $edge_west $vss_low 28.67 $vss_high
+rect m1 $edge_west $vss_low $right_edge(wendra_rect) $vss_high
 rect m1 -0.5 [expr {$match_top - 0.4}] 0.5 $vss_low
 rect m1 -0.5 $vss_high 0.5 -2.015
 rect m1 $edge_west $vss_low [expr {$edge_west + $strap}] [expr {$monitor_bottom + 2.0}]
@@ -87,16 +98,15 @@ foreach x {-70.0 -50.0 -20.0 10.0 40.0 66.0} {
 # through the gap beside the comparator.
 rect m1 -1.0 24.5 1.0 [expr {$limiter_bottom + 0.5}]
 rect m1 $east $limiter_bottom $edge_east [expr {$limiter_bottom + 2.0}]
-rect m1 [expr {$edge_east - $strap}] $limiter_bottom $edge_east [expr {$monitor_bottom + 19.0}]
-rect m1 [expr {$comparator_x + 109.2}] [expr {$monitor_bottom + 17.0}] $edge_east [expr {$monitor_bottom + 19.0}]
+rect m1 [expr {$edge_east - $strap}] $limiter_bottom $edge_east $comparator_top
+rect m1 $comparator_east [expr {$comparator_top - 2.0}] $edge_east $comparator_top
 set riser [expr {$comparator_x - $divider_gap + 0.5}]
-rect m1 $riser [expr {$monitor_bottom + 17.0}] [expr {$riser + 2.0}] $north
+rect m1 $riser [expr {$comparator_top - 2.0}] [expr {$riser + 2.0}] $north
 rect m1 [expr {$comparator_x - $divider_gap}] [expr {$north - 2.0}] $riser $north
-rect m1 [expr {$riser + 2.0}] [expr {$monitor_bottom + 17.0}] $comparator_x [expr {$monitor_bottom + 19.0}]
+rect m1 [expr {$riser + 2.0}] [expr {$comparator_top - 2.0}] $comparator_x $comparator_top
 
 # TAP AND PGB
 # The divider's m2 ports meet the comparator's m3 ports across the gap.
-set divider_east [expr {$west + 34.4}]
 set pgb_x [expr {$divider_east + 0.75}]
 set tap_x [expr {$divider_east + 1.85}]
 set pgb_from [expr {$monitor_bottom + 4.3}]
@@ -114,7 +124,6 @@ rect m3 $tap_x [expr {$tap_to - 0.15}] $comparator_x [expr {$tap_to + 0.15}]
 
 # VREF AND PG
 # Both rise from the comparator's north edge to the macro's.
-set comparator_top [expr {$monitor_bottom + 19.0}]
 foreach x {75.75 76.75} {
     set x [expr {$comparator_x + $x}]
     rect m2 [expr {$x - 0.07}] [expr {$comparator_top - 0.3}] [expr {$x + 0.07}] $comparator_top
