@@ -77,7 +77,7 @@ Failures met while designing, each with its cause and fix.
 - **The comparator's guard rings overlapped in part** where devices of different heights abutted, which broke the contact spacing and Magic's rule against partly overlapping subcells. Rings abut only between equal devices, with 0.5 um gaps elsewhere. Two notches on one net (met2 at a jog of two drains, met1 at XMW3's gate tie) were closed by moving a via 0.2 um and running the tie to the middle of the drain contact.
 - **The comparator's input pair is drawn as halves of w = 1 um**, ABBA with dummies, and netgen merges them to the schematic's 2/3. The kit models the narrower fingers with other parameters, and the idle bench fell from 0.836 to 0.797 uA at tt with the drawn comparator (`signoff sim`, 2026-12-25).
 - **The top cell's VSS rails broke the wide-metal spacing** (m1.3ab and met1.3b) when the rails of the limiter row and the monitor row were bridged across their whole length, which made a 5 um piece of m1 whose 0.28 um spacing reached the divider's switch. The rows are bridged in 2 um pieces, and the VOUT riser beside the comparator is 2 um wide.
-- **The match's height follows CM**, so the top cell reads it from the match's layout instead of holding a number.
+- **The match's height follows CM**, so the top cell reads the size of every leaf from its layout instead of holding numbers.
 - **The loop bench needs a storage capacitance**, so the drawn limiter's row runs it at 20 and 100 pF like the locked row.
 
 ## Benches
