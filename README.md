@@ -30,7 +30,7 @@ The RF pins enter on the south edge into the match and, above it on the same axi
 
 ## Results
 
-The figures below come from the CI run of commit 188dd51 (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-25), which took 26.2 minutes of wall time (1,569 s, all of it `make test`: 128 pytest cases passed and one listed miss failed as expected, then the four configurations side by side). All four gave SIGNOFF PASS: wendra (every locked row met, both planted faults caught), crossings (every row at the pairings met), wendra_leaves (DRC in the KLayout deck and Magic, LVS and extraction of the six drawn leaves, a row on each, and the planted core slip caught by LVS) and wendra_macro (DRC, LVS, extraction and LEF of the top cell, the whole macro's row, and the planted pin-label slip caught by LVS). The open items of signoff/pending below are the project's own rows, which signoff does not judge. An earlier CI run of 8ae4605, the same design before the layout scripts shared their drawing procedures, took 1,735 s and gave the same tables; the shared procedures draw every cell exactly as before (KLayout XOR of every layer and label). A `signoff run` of each configuration in the work tree at commit 3b8c792, one after another, gave the same values.csv line for line (wendra 1,717 s, crossings 713 s, wendra_leaves 53 s, wendra_macro 54 s). `signoff run --release` of the four configurations side by side in the work tree at 188dd51, outside CI, gave SIGNOFF PASS for each, with the lock compared (wendra 1,505 s, crossings 1,155 s, wendra_leaves 163 s, wendra_macro 162 s, all four done in 1,505 s), and the same tables. No release bar held any of them.
+The figures below come from the CI run of commit 50391e0 (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-25), which took 26.4 minutes of wall time (1,582 s, all of it `make test`: 128 pytest cases passed and one listed miss failed as expected, then the four configurations side by side). All four gave SIGNOFF PASS: wendra (every locked row met, both planted faults caught), crossings (every row at the pairings met), wendra_leaves (DRC in the KLayout deck and Magic, LVS and extraction of the six drawn leaves, a row on each, and the planted core slip caught by LVS) and wendra_macro (DRC, LVS, extraction and LEF of the top cell, the whole macro's row, and the planted pin-label slip caught by LVS). The open items of signoff/pending below are the project's own rows, which signoff does not judge. Two earlier CI runs of the same design gave the same tables: 8ae4605 (1,735 s), before the layout scripts shared their drawing procedures, and 188dd51 (1,569 s), before the top cell read its leaves' sizes from their layouts and the configurations took their layouts from [library] defaults. Both later changes draw every cell exactly as before (KLayout XOR of every layer and label), and the benches read the same netlists. A `signoff run` of each configuration in the work tree at commit 3b8c792, one after another, gave the same values.csv line for line (wendra 1,717 s, crossings 713 s, wendra_leaves 53 s, wendra_macro 54 s). `signoff run --release` of the four configurations side by side in the work tree at 188dd51, outside CI, gave SIGNOFF PASS for each, with the lock compared (wendra 1,505 s, crossings 1,155 s, wendra_leaves 163 s, wendra_macro 162 s, all four done in 1,505 s), and the same tables. No release bar held any of them.
 
 Transistor figures are from ngspice with junction areas, on capacitance-only extractions. The Netlist column says what each row simulates. Benches of the whole macro (function, sense, pce, clamp, startup, step, and the model's comparison runs) instantiate wendra and simulate its flat extraction, which holds the top cell's wiring. The block benches (idle, pgood, loop, limiter, the model's block runs and the ratio bench) instantiate leaves and simulate the leaves' own extractions. The rows of wendra_leaves that run the function bench join the leaf extractions through the schematic of the top cell, since that configuration lists the leaves only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing), signoff/wendra_leaves.toml and signoff/wendra_macro.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
