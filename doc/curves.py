@@ -21,7 +21,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOADS = {"50k": 50e3, "100k": 100e3}
 LOAD_NAMES = {"50k": "50 kOhm", "100k": "100 kOhm"}
 COLOURS = {"50k": "tab:blue", "100k": "tab:orange", "tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
-MODEL_POWERS = np.round(np.arange(-18.0, 0.001, 0.25), 3)
+MODEL_STEP_DB = 0.25
+TICK_STEP_DB = 3
 DPI = 90
 
 
@@ -77,11 +78,16 @@ def pce_points(run):
     return points
 
 
-def model_curve(parameters, rload):
+def model_powers(lowest_dbm):
+    """The model's powers from the lowest transistor point of a load up to 0 dBm."""
+    return np.round(np.arange(lowest_dbm, 0.001, MODEL_STEP_DB), 3)
+
+
+def model_curve(parameters, rload, powers):
     macro = model.load(parameters)
-    pce = np.full(len(MODEL_POWERS), np.nan)
-    vout = np.full(len(MODEL_POWERS), np.nan)
-    for k, pav_dbm in enumerate(MODEL_POWERS):
+    pce = np.full(len(powers), np.nan)
+    vout = np.full(len(powers), np.nan)
+    for k, pav_dbm in enumerate(powers):
         try:
             point = macro.solve(float(pav_dbm), rload, limiter=True)
         except MeasurementError:
@@ -91,8 +97,8 @@ def model_curve(parameters, rload):
     solved = int(np.sum(np.isfinite(pce)))
     if solved == 0:
         raise MeasurementError(f"the model in {parameters} solves no power into {rload:g} Ohm")
-    if solved < len(MODEL_POWERS):
-        print(f"curves: the model in {parameters} solves {solved} of {len(MODEL_POWERS)} powers into {rload:g} Ohm",
+    if solved < len(powers):
+        print(f"curves: the model in {parameters} solves {solved} of {len(powers)} powers into {rload:g} Ohm",
               file=sys.stderr)
     return pce, vout
 
@@ -104,6 +110,7 @@ def plot_pce(runs, blocks, corners, destination):
                                 squeeze=False)
     for column, corner in enumerate(corners):
         top, bottom = axes[0, column], axes[1, column]
+        lowest = 0.0
         for load, rload in LOADS.items():
             points = pce_points(runs[("pce", corner, load)])
             colour = COLOURS[load]
@@ -113,12 +120,16 @@ def plot_pce(runs, blocks, corners, destination):
             bottom.plot(powers, rf.column(points, "vout"), style, color=colour, markersize=3.5, linewidth=0.6,
                         label=f"{LOAD_NAMES[load]}, transistors")
             if blocks:
-                pce, vout = model_curve(blocks[corner].path(extract.PARAMETERS), rload)
-                top.plot(MODEL_POWERS, pce, "-", color=colour, linewidth=1.2)
-                bottom.plot(MODEL_POWERS, vout, "-", color=colour, linewidth=1.2, label=f"{LOAD_NAMES[load]}, model")
+                span = model_powers(float(np.min(powers)))
+                pce, vout = model_curve(blocks[corner].path(extract.PARAMETERS), rload, span)
+                top.plot(span, pce, "-", color=colour, linewidth=1.2)
+                bottom.plot(span, vout, "-", color=colour, linewidth=1.2, label=f"{LOAD_NAMES[load]}, model")
+            lowest = min(lowest, float(np.min(powers)))
         top.set_title(corner, fontsize=10)
         bottom.set_xlabel("Available power (dBm)")
-        bottom.set_xticks(np.arange(-18, 1, 3))
+        # ticks over the whole span of the points, whose 100 kOhm sweeps start lowest
+        start = TICK_STEP_DB * np.floor(lowest / TICK_STEP_DB)
+        bottom.set_xticks(np.arange(start, 0.001, TICK_STEP_DB))
         for axis in (top, bottom):
             axis.grid(True, linewidth=0.4, alpha=0.6)
             axis.tick_params(labelsize=8)
