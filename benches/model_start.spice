@@ -8,7 +8,8 @@ WENDRA model: whole macro from zero at -10 dBm into 50 kOhm on 20 pF
 
 XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
 XPAD CP CN 0 wendra_pads
-XDUT CP CN VOUT VREF PG 0 wendra
+XDUT CP CN VOUT VREF PG MOD 0 wendra
+VMOD MOD 0 0
 VREF VREF 0 {vref}
 XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 

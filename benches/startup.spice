@@ -8,7 +8,8 @@ XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
 VIP CP RFP 0
 VIN CN RFN 0
 XPAD RFP RFN 0 wendra_pads
-XDUT RFP RFN VOUT VREF PG 0 wendra
+XDUT RFP RFN VOUT VREF PG MOD 0 wendra
+VMOD MOD 0 0
 VREF VREF 0 {vref}
 XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 
