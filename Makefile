@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout sweep curves directions
+.PHONY: bench test pytest signoff lock clean layout sweep curves directions harvest
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
@@ -54,6 +54,26 @@ directions: $(VENV)/ready layout
 	done; \
 	exit $$status
 	python3 -m wendra.directions record build/directions doc/directions
+
+# the off modulator's share of the pin power and its switch's drive at the trough, -20 to -10 dBm
+# at the locked corners, written to doc/harvest
+harvest: $(VENV)/ready layout
+	@rm -rf build/harvest
+	@mkdir -p build/harvest
+	@date +%s > build/harvest/started
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/wendra.toml harvest --corner $$corner --samples 0 -j 1 --out build/harvest/$$corner \
+			> build/harvest/$$corner.log 2>&1 & echo $$! > build/harvest/$$corner.pid; \
+	done; \
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		wait $$(cat build/harvest/$$corner.pid) || { \
+			tail -n 20 build/harvest/$$corner.log; \
+			echo "harvest: the run at $$corner failed, see build/harvest/$$corner.log" >&2; \
+			status=1; }; \
+	done; \
+	exit $$status
+	python3 -m wendra.harvest record build/harvest doc/harvest
 
 # transistor curves of the datasheet, with the model and limiter from make sweep's block runs;
 # the 100 kOhm sweeps start at -24 dBm, since their peak lies below -18 dBm,

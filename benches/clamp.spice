@@ -19,6 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
++ v(xdut.xmod.swp) v(xdut.xmod.swn) v(xdut.xmod.gate)
 
 * every node from zero, RF on at once, on 100 pF and then on 20 pF
 * A run that stops short of its end is repeated once with a 10 ps step, and a record is not
@@ -53,7 +54,10 @@ while storage < 2
     let vgp1 = v(xdut.xrect.gp1)
     let vgp2 = v(xdut.xrect.gp2)
     let vgate = v(xdut.xlim.gate)
-    wrdata $name vrfp vrfn vout vgp1 vgp2 vgate
+    let vswp = v(xdut.xmod.swp)
+    let vswn = v(xdut.xmod.swn)
+    let vmsg = v(xdut.xmod.gate)
+    wrdata $name vrfp vrfn vout vgp1 vgp2 vgate vswp vswn vmsg
     let written = written + 1
   end
   let storage = storage + 1
@@ -86,7 +90,10 @@ if attempt < 2
     let vgp1 = v(xdut.xrect.gp1)
     let vgp2 = v(xdut.xrect.gp2)
     let vgate = v(xdut.xlim.gate)
-    wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate
+    let vswp = v(xdut.xmod.swp)
+    let vswn = v(xdut.xmod.swn)
+    let vmsg = v(xdut.xmod.gate)
+    wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate vswp vswn vmsg
     let written = written + 1
   end
 end

@@ -67,14 +67,20 @@ def test_startup_that_drops_again_fails(tmp_path):
         rf.startup(str(tmp_path))
 
 
-def clamp_records(folder, settled_level):
+# switch nodes (SWP, SWN, gate) of the modulator in the 100 pF and the 20 pF record
+SWITCH_NODES = {"100p": (2.6, 1.0, 0.0), "20p": (1.2, 2.9, 0.2)}
+
+
+def clamp_records(folder, settled_level, switch_nodes=SWITCH_NODES):
     t = np.linspace(0, 4e-6, 40001)
     zero = np.zeros_like(t)
     for storage, peak in (("100p", 1.90), ("20p", 1.93)):
         vout = 1.8 + (peak - 1.8) * np.exp(-((t - 1e-6) / 0.2e-6) ** 2)
+        swp, swn, gate = switch_nodes[storage]
         write(folder / f"clamp_{storage}", {
             "time": t, "vrfp": zero, "vrfn": zero, "vout": vout,
             "vgp1": vout + 0.3, "vgp2": vout, "vgate": 0.5 + zero,
+            "vswp": swp + zero, "vswn": swn + zero, "vmsg": gate + zero,
         })
     t = np.linspace(0, 2e-6, 20001)
     zero = np.zeros_like(t)
@@ -82,6 +88,7 @@ def clamp_records(folder, settled_level):
     write(folder / "clamp_settled", {
         "time": t, "vrfp": zero, "vrfn": zero, "vout": level,
         "vgp1": level + 2.0, "vgp2": level, "vgate": 0.5 + zero,
+        "vswp": 5.0 + zero, "vswn": zero, "vmsg": zero,
     })
     write_plan(folder, "clamp", 3, 4e-6, settled_stop=2e-6)
 
@@ -97,6 +104,29 @@ def test_clamp_reads_the_peak_and_the_settled_rail(tmp_path, capsys):
     # the settled run starts from a DC point, so its stress is left out
     assert result["mp_vgs_max_v"] == pytest.approx(0.3, abs=1e-6)
     assert result["clamp_vgd_max_v"] == pytest.approx(1.43, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("100p", "20p"), ("20p", "100p")])
+def test_clamp_switch_stress_takes_the_worst_record(tmp_path, capsys, order):
+    nodes = {order[0]: SWITCH_NODES["100p"], order[1]: SWITCH_NODES["20p"]}
+    clamp_records(tmp_path, 1.85, nodes)
+    rf.clamp(str(tmp_path))
+    result = figures(capsys)
+    # gate to SWN 2.7 V and SWN to SWP 1.7 V in one record, gate to SWP 2.6 V in the other;
+    # the settled run's 5 V is left out like the rectifier's stress
+    assert result["xms_vgs_max_v"] == pytest.approx(2.7, abs=1e-6)
+    assert result["xms_vgd_max_v"] == pytest.approx(2.6, abs=1e-6)
+    assert result["xms_vds_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert result["xms_stress_max_v"] == pytest.approx(2.7, abs=1e-6)
+
+
+def test_clamp_fails_without_the_switch_nodes(tmp_path):
+    clamp_records(tmp_path, 1.85)
+    path = tmp_path / "clamp_20p"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-3]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        rf.clamp(str(tmp_path))
 
 
 def test_clamp_takes_a_settled_rail_above_the_peaks(tmp_path, capsys):

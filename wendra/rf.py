@@ -14,6 +14,7 @@ AVERAGED_CYCLES = 200
 DRIFT_CYCLES = 20
 COLUMNS = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs"]
 STRESS_COLUMNS = ["vrfp", "vrfn", "vout", "vgp1", "vgp2", "vgate"]
+SWITCH_COLUMNS = ["vswp", "vswn", "vmsg"]
 OXIDE_RATING_V = 1.95
 CREEP_BOUND_V = 0.010  # a point whose VOUT moves more across its averaged window was preset wrong
 STOP_TOLERANCE = 1e-12
@@ -178,19 +179,22 @@ def clamp(folder):
     tables = []
     peaks = []
     for storage, suffix in (("100p", ""), ("20p", "_20p")):
-        table = checked_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS, plan["record_stop"])
+        table = checked_table(os.path.join(folder, f"clamp_{storage}"), ["time"] + STRESS_COLUMNS + SWITCH_COLUMNS,
+                              plan["record_stop"])
         t = table["time"]
         peaks.append(float(np.max(table["vout"])))
         start, stop = measure.last_cycles(t, AVERAGED_CYCLES, FREQUENCY)
         emit(f"vout_end{suffix}_v", measure.average(t, table["vout"], start, stop))
         tables.append(table)
-    settled = checked_table(os.path.join(folder, "clamp_settled"), ["time"] + STRESS_COLUMNS, plan["settled_stop"])
+    settled = checked_table(os.path.join(folder, "clamp_settled"), ["time"] + STRESS_COLUMNS + SWITCH_COLUMNS,
+                            plan["settled_stop"])
     start, stop = measure.last_cycles(settled["time"], AVERAGED_CYCLES, FREQUENCY)
     level = measure.average(settled["time"], settled["vout"], start, stop)
     emit("vout_settled_v", level)
     emit("vout_max_v", max(peaks[0], level))
     emit("vout_max_20p_v", max(peaks[1], level))
     emit_stress(tables)
+    emit_switch_stress(tables)
     emit_plan(plan)
 
 
@@ -247,6 +251,19 @@ def emit_rating(powers, worst):
     k = int(over[0])
     emit("rated_pav_dbm", float(np.interp(OXIDE_RATING_V, worst[k - 1:k + 1], powers[k - 1:k + 1])))
     emit("rated_by_sweep", 0)
+
+
+def emit_switch_stress(tables):
+    """Largest |VGS|, |VGD| and |VDS| of the modulator's switch XMS over the given records, and
+    the largest of the three. XMS is symmetric, so its source is SWN and its drain SWP."""
+    worst = {"xms_vgs_max": 0.0, "xms_vgd_max": 0.0, "xms_vds_max": 0.0}
+    for table in tables:
+        gate, drain, source = table["vmsg"], table["vswp"], table["vswn"]
+        for key, value in (("xms_vgs_max", gate - source), ("xms_vgd_max", gate - drain), ("xms_vds_max", drain - source)):
+            worst[key] = max(worst[key], float(np.max(np.abs(value))))
+    for name in sorted(worst):
+        emit(f"{name}_v", worst[name])
+    emit("xms_stress_max_v", max(worst.values()))
 
 
 def device_stress(table):
