@@ -5,8 +5,9 @@
 * (thinner oxide at ff with cap low, thicker at ss with cap high) and is about a third of it at the pairings.
 
 * FIXED MIM
-* 6 x 6 um, about 80 fF: tops the pair, the drawn macro and the pads up to the node that the coil resonates
-XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 5.2 x 5.2 um, about 60 fF: tops the pair, the drawn macro, the off modulator and the pads up to the
+* node that the coil resonates
+XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
 * DIFFERENTIAL MOS CAPACITANCE
 * Gate on one RF node, source and drain on the other. The native threshold sits near zero, so at least one
