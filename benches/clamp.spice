@@ -8,7 +8,8 @@ XANT CP CN 0 wendra_antenna pav_dbm={pav_dbm}
 VIP CP RFP 0
 VIN CN RFN 0
 XPAD RFP RFN 0 wendra_pads
-XDUT RFP RFN VOUT VREF PG 0 wendra
+XDUT RFP RFN VOUT VREF PG MOD 0 wendra
+VMOD MOD 0 0
 VREF VREF 0 {vref}
 XLOAD VOUT 0 wendra_load cstore={cstore} rload={rload}
 .ic v(VOUT)={vpreset}
@@ -18,6 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
++ v(xdut.xmod.swp) v(xdut.xmod.swn) v(xdut.xmod.gate)
 
 * every node from zero, RF on at once, on 100 pF and then on 20 pF
 * A run that stops short of its end is repeated once with a 10 ps step, and a record is not
@@ -52,7 +54,10 @@ while storage < 2
     let vgp1 = v(xdut.xrect.gp1)
     let vgp2 = v(xdut.xrect.gp2)
     let vgate = v(xdut.xlim.gate)
-    wrdata $name vrfp vrfn vout vgp1 vgp2 vgate
+    let vswp = v(xdut.xmod.swp)
+    let vswn = v(xdut.xmod.swn)
+    let vmsg = v(xdut.xmod.gate)
+    wrdata $name vrfp vrfn vout vgp1 vgp2 vgate vswp vswn vmsg
     let written = written + 1
   end
   let storage = storage + 1
@@ -85,7 +90,10 @@ if attempt < 2
     let vgp1 = v(xdut.xrect.gp1)
     let vgp2 = v(xdut.xrect.gp2)
     let vgate = v(xdut.xlim.gate)
-    wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate
+    let vswp = v(xdut.xmod.swp)
+    let vswn = v(xdut.xmod.swn)
+    let vmsg = v(xdut.xmod.gate)
+    wrdata clamp_settled vrfp vrfn vout vgp1 vgp2 vgate vswp vswn vmsg
     let written = written + 1
   end
 end
