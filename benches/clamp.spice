@@ -94,5 +94,10 @@ echo "points_written = $&written" >> clamp_plan
 echo "retries = $&retries" >> clamp_plan
 echo "record_stop = 4e-6" >> clamp_plan
 echo "settled_stop = 2e-6" >> clamp_plan
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

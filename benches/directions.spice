@@ -101,5 +101,10 @@ while direction < 2
   echo "record_stop = 1.3857e-6" >> {$name}_plan
   let direction = direction + 1
 end
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

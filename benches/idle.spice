@@ -16,5 +16,10 @@ meas tran i_avg avg VOUT#branch from=50u to=60u
 meas tran pg_v find v(PG) at=60u
 let i_ua = -1e6*i_avg
 echo "i_ua = $&i_ua"
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

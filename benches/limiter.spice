@@ -20,5 +20,10 @@ meas dc i_2v0_ua find i_ua at=2.0
 
 * rail at which the limiter takes 5% of a 100 kOhm load at 1.8 V
 meas dc v_knee_v when i_ua=0.9 cross=1
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

@@ -46,5 +46,10 @@ let is_im = imag(i(vsense))
 let ig_re = real(i(vinj))
 let ig_im = imag(i(vinj))
 wrdata loop_current.dat is_re is_im ig_re ig_im
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

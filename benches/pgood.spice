@@ -56,5 +56,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata pgood.dat v(VRAMP) v(REFRAMP) v(PGRAMP) v(TAPRAMP) v(XDIVRAMP.BOT) v(VLATE) v(REFLATE) v(PGLATE) v(TAPLATE) v(XDIVLATE.BOT)
 wrdata slow.dat v(VSLOW) v(REFSLOW) v(PGSLOW) v(VNOREF) v(REFNOREF) v(PGNOREF)
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

@@ -20,11 +20,14 @@ set wr_singlescale
 set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch
 
-* The crossing is bracketed a dB at a time from -15 dBm, and the bracket is then halved four
-* times. The post interpolates inside the last bracket, 1/16 dB wide, where VOUT is straight
-* to well under a millivolt.
+* The crossing is bracketed a dB at a time from -11 dBm, upwards while VOUT stays below 1 V and
+* downwards while it stays above, and the bracket is then halved four times. The brackets are
+* whole dBm whichever way the search goes, so it halves the same bracket as a climb from lower
+* down would. The post interpolates inside the last bracket, 1/16 dB wide, where VOUT is
+* straight to well under a millivolt. The first level starts from 1 V, near where it settles.
 let found = 0
-let coarse = 0
+let direction = 0
+let level = -11
 let refine = 0
 let lower = -99
 let upper = 99
@@ -32,11 +35,9 @@ let planned = 0
 let written = 0
 let retries = 0
 let step = 0
+alterparam vpreset = 1.0
 while step < 24
-  if found = 0
-    let level = -15 + coarse
-    let coarse = coarse + 1
-  else
+  if found = 1
     if upper - lower < 0.1
       break
     end
@@ -97,9 +98,23 @@ while step < 24
 
   if found = 0
     if vmean >= 1.0
-      let found = 1
-      let upper = level
-      let lower = level - 1
+      if direction > 0
+        let found = 1
+        let upper = level
+        let lower = level - 1
+      else
+        let direction = -1
+        let level = level - 1
+      end
+    else
+      if direction < 0
+        let found = 1
+        let lower = level
+        let upper = level + 1
+      else
+        let direction = 1
+        let level = level + 1
+      end
     end
   else
     if vmean < 1.0
@@ -115,5 +130,10 @@ echo "points_planned = $&planned" > sense_plan
 echo "points_written = $&written" >> sense_plan
 echo "retries = $&retries" >> sense_plan
 echo "record_stop = 1.3857e-6" >> sense_plan
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

@@ -57,5 +57,10 @@ echo "points_planned = 1" > step_plan
 echo "points_written = $&written" >> step_plan
 echo "retries = $&retries" >> step_plan
 echo "record_stop = 5.5e-6" >> step_plan
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

@@ -207,7 +207,7 @@ def test_creeping_point_fails():
 def test_deck_that_wrote_fewer_points_than_it_meant_fails(tmp_path):
     for path in glob.glob(os.path.join(SWEEPS, "complete", "pce_*")):
         shutil.copy(path, tmp_path)
-    (tmp_path / "pce_plan").write_text("points_planned = 8\npoints_written = 7\nretries = 2\nrecord_stop = 1.3857e-6\n")
+    (tmp_path / "pce_plan").write_text("points_planned = 8\npoints_written = 7\nretries = 2\nrecord_stop = 1.3857e-6\nsweep = 1\n")
     with pytest.raises(MeasurementError, match="wrote 7 of the 8"):
         rf.pce(str(tmp_path))
 
@@ -215,7 +215,7 @@ def test_deck_that_wrote_fewer_points_than_it_meant_fails(tmp_path):
 def test_plan_with_an_unreadable_line_fails(tmp_path):
     for path in glob.glob(os.path.join(SWEEPS, "complete", "pce_*")):
         shutil.copy(path, tmp_path)
-    (tmp_path / "pce_plan").write_text("points_planned = 7\npoints_written = 7\nretries = two\nrecord_stop = 1.3857e-6\n")
+    (tmp_path / "pce_plan").write_text("points_planned = 7\npoints_written = 7\nretries = two\nrecord_stop = 1.3857e-6\nsweep = 1\n")
     with pytest.raises(MeasurementError):
         rf.pce(str(tmp_path))
 
@@ -223,6 +223,6 @@ def test_plan_with_an_unreadable_line_fails(tmp_path):
 def test_best_point_at_the_end_of_the_sweep_fails(tmp_path):
     for step in range(4):
         shutil.copy(os.path.join(SWEEPS, "complete", f"pce_{step}"), tmp_path)
-    write_plan(tmp_path, "pce", 4, 1.3857e-6)
+    write_plan(tmp_path, "pce", 4, 1.3857e-6, sweep=1)
     with pytest.raises(MeasurementError, match="end of the sweep"):
         rf.pce(str(tmp_path))

@@ -1,6 +1,7 @@
 """The model bench: block runs, the model at its corner, and one transistor run to compare."""
 
 import os
+import resource
 import sys
 
 import numpy as np
@@ -16,6 +17,7 @@ COMPARE_DBM = -10.0
 COMPARE_OHMS = 50e3
 RANGE_POWERS = np.round(np.arange(-25.0, 5.0001, 0.1), 3)
 RIPPLE_CYCLES = 4
+CPU_RECORD = "cpu_rusage"
 
 
 def environment():
@@ -129,6 +131,18 @@ def parameters():
 MODES = {"bench": bench, "blocks": parameters}
 
 
+def record_cpu():
+    """CPU seconds of the ngspice runs and of this process, for the ledger."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    with open(os.path.join(folder, CPU_RECORD), "w") as handle:
+        handle.write(f"children_s = {children.ru_utime + children.ru_stime:.3f}\n")
+        handle.write(f"own_s = {own.ru_utime + own.ru_stime:.3f}\n")
+
+
 def main(argv):
     if len(argv) > 2 or (len(argv) == 2 and argv[1] not in MODES):
         print(f"usage: python3 -m wendra.model_bench [{'|'.join(MODES)}]", file=sys.stderr)
@@ -138,6 +152,8 @@ def main(argv):
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        record_cpu()
     return 0
 
 

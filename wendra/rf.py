@@ -91,6 +91,34 @@ def sweep(folder, prefix, plan, names=COLUMNS):
     return points, tables
 
 
+def searched_peak(powers, values, name):
+    """Largest sample of a searched curve and the power where it stands. A search stops once
+    its best level has a point 1 dB either side, so a best point without both has not been
+    shown to be the peak."""
+    where, best = measure.peak(powers, values)
+    for side, word in ((-1, "below"), (1, "above")):
+        if not np.any(np.abs(np.asarray(powers) - (where + side)) < 1e-6):
+            raise MeasurementError(f"{name}: the best point, {where:g} dBm, has no point 1 dB {word} it")
+    return where, best
+
+
+def bracketed(powers, where, name):
+    """Fails unless written points stand within 1 dB of each other either side of where."""
+    powers = np.asarray(powers)
+    below = powers[powers <= where + 1e-9]
+    above = powers[powers >= where - 1e-9]
+    if len(below) == 0 or len(above) == 0 or above.min() - below.max() > 1 + 1e-6:
+        raise MeasurementError(f"{name}: no two points 1 dB apart either side of {where:.4g} dBm")
+
+
+def swept(plan):
+    """Whether a pce deck ran its whole sweep (1) or its peak search (0), as its plan says."""
+    mode = plan.get("sweep")
+    if mode not in (0, 1):
+        raise MeasurementError(f"the pce plan gives sweep = {mode}, not 0 or 1")
+    return mode == 1
+
+
 def emit_plan(plan):
     emit("points_planned", plan["points_planned"])
     emit("retries", plan["retries"])
@@ -121,20 +149,27 @@ def function(folder):
 
 def pce(folder):
     plan = read_plan(folder, "pce")
+    whole = swept(plan)
     points, tables = sweep(folder, "pce", plan, COLUMNS + STRESS_COLUMNS)
     powers = column(points, "pav_dbm")
     efficiencies = 100 * column(points, "pce")
-    where, best = measure.peak(powers, efficiencies)
-    if where in (powers[0], powers[-1]):
-        raise MeasurementError(f"the best point, {where:g} dBm, lies at the end of the sweep")
+    if whole:
+        where, best = measure.peak(powers, efficiencies)
+        if where in (powers[0], powers[-1]):
+            raise MeasurementError(f"the best point, {where:g} dBm, lies at the end of the sweep")
+    else:
+        where, best = searched_peak(powers, efficiencies, "pce")
     emit("peak_pce_pct", best)
     emit("peak_pav_dbm", where)
     emit("vout_at_peak_v", measure.interpolate(powers, column(points, "vout"), where))
     for point in points:
         emit(f"pce_{tag(point['pav_dbm'])}_pct", 100 * point["pce"])
     emit_drift(points)
-    stresses = emit_stress(tables)
-    emit_rating(powers, [max(stress.values()) for stress in stresses])
+
+    # device stress up to 0 dBm, which only the whole sweep reaches
+    if whole:
+        stresses = emit_stress(tables)
+        emit_rating(powers, [max(stress.values()) for stress in stresses])
     emit_plan(plan)
 
 
@@ -158,15 +193,21 @@ def ratio(folder):
     plan = read_plan(folder, "ratio")
     peer, _ = sweep(folder, "fx", plan)
     own, _ = sweep(folder, "sb", plan)
-    peer_powers = column(peer, "pav_dbm")
+    powers = column(peer, "pav_dbm")
+    if not np.array_equal(powers, column(own, "pav_dbm")):
+        raise MeasurementError("the peer's and the own rectifier's records are not at the same levels")
     peer_pce = column(peer, "pce")
-    peer_peak, _ = measure.vertex(peer_powers, peer_pce)
+    own_curve = column(own, "pce")
+    _, peer_best = searched_peak(powers, peer_pce, "ratio, peer")
+    _, own_best = searched_peak(powers, own_curve, "ratio, own rectifier")
+    peer_peak, _ = measure.vertex(powers, peer_pce)
     where = peer_peak + 6
-    own_pce = measure.interpolate(column(own, "pav_dbm"), column(own, "pce"), where)
-    emit("pce_ratio", own_pce / measure.interpolate(peer_powers, peer_pce, where))
+    bracketed(powers, where, "ratio")
+    own_pce = measure.interpolate(powers, own_curve, where)
+    emit("pce_ratio", own_pce / measure.interpolate(powers, peer_pce, where))
     emit("peer_peak_dbm", peer_peak)
-    emit("peer_peak_pce_pct", 100 * measure.peak(peer_powers, peer_pce)[1])
-    emit("own_peak_pce_pct", 100 * measure.peak(column(own, "pav_dbm"), column(own, "pce"))[1])
+    emit("peer_peak_pce_pct", 100 * peer_best)
+    emit("own_peak_pce_pct", 100 * own_best)
     emit("own_pce_at_6db_pct", 100 * own_pce)
     emit_plan(plan)
 

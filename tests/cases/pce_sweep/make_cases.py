@@ -13,7 +13,7 @@ LEVELS = [-20, -18, -16, -14, -12, -10, -8]
 RLOAD = 50e3
 P_PINS = 20e-6
 NAMES = ["time", "vrfp", "irfp", "vrfn", "irfn", "vout", "pav", "rl", "cs", "vgp1", "vgp2", "vgate"]
-PLAN = "points_planned = {count}\npoints_written = {count}\nretries = 0\nrecord_stop = 1.3857e-6\n"
+PLAN = "points_planned = {count}\npoints_written = {count}\nretries = 0\nrecord_stop = 1.3857e-6\nsweep = 1\n"
 
 
 def pce(level):
