@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout sweep curves directions
+.PHONY: bench test pytest signoff lock clean layout sweep curves directions ledger
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
@@ -55,9 +55,9 @@ directions: $(VENV)/ready layout
 	exit $$status
 	python3 -m wendra.directions record build/directions doc/directions
 
-# transistor curves of the datasheet, with the model and limiter from make sweep's block runs;
-# the 100 kOhm sweeps start at -24 dBm, since their peak lies below -18 dBm,
-# the nine runs side by side
+# transistor curves of the datasheet, with the model and limiter from make sweep's block runs,
+# and the rated power of each pce sweep; the 100 kOhm sweeps start at -24 dBm, since their peak
+# lies below -18 dBm, the nine runs side by side
 curves: $(VENV)/ready layout
 	@test -d build/sweep/tt || { echo "curves: run make sweep first" >&2; exit 1; }
 	@rm -rf build/curves
@@ -66,7 +66,7 @@ curves: $(VENV)/ready layout
 	@for corner in tt ss_cold ff_hot; do \
 		for load in 50k 100k; do \
 			case $$load in 100k) bottom=-24 ;; *) bottom=-18 ;; esac; \
-			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --at pbottom=$$bottom --samples 0 -j 1 \
+			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --at pbottom=$$bottom --at sweep=1 --samples 0 -j 1 \
 				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 & \
 			echo $$! > build/curves/pce_$${load}_$$corner.pid; \
 		done; \
@@ -122,6 +122,10 @@ signoff: $(VENV)/ready layout
 
 lock:
 	signoff lock
+
+# CPU seconds of every bench run that the last make signoff left in build/signoff
+ledger: $(VENV)/ready
+	$(PYTHON) -m wendra.ledger build/signoff
 
 # every drawn leaf, then the macro's top cell and its LEF, in batch Magic with the kit's device generators
 LEAVES := $(basename $(notdir $(wildcard layout/wendra_*.tcl)))

@@ -70,11 +70,22 @@ def commit_of(out):
 # TRANSISTOR RECORDS
 
 def pce_points(run):
-    points, tables = rf.sweep(run.folder, "pce", rf.read_plan(run.folder, "pce"), rf.COLUMNS + rf.STRESS_COLUMNS)
+    plan = rf.read_plan(run.folder, "pce")
+    if not rf.swept(plan):
+        raise MeasurementError(f"{run.folder} ran the peak search, not the sweep (--at sweep=1)")
+    points, tables = rf.sweep(run.folder, "pce", plan, rf.COLUMNS + rf.STRESS_COLUMNS)
     for table in tables:
         if abs(float(table["rl"][-1]) - LOADS[run.load]) > 1e-6 * LOADS[run.load]:
             raise MeasurementError(f"{run.folder} ran into {float(table['rl'][-1]):g} Ohm, not {run.load}")
-    return points
+    return points, tables
+
+
+def rating(run):
+    """Highest available power with every device within its oxide rating, and 1 where that is
+    only the top of the sweep."""
+    points, tables = pce_points(run)
+    worst = [max(rf.device_stress(table).values()) for table in tables]
+    return rf.rated_power(rf.column(points, "pav_dbm"), worst)
 
 
 def model_curve(parameters, rload):
@@ -105,7 +116,7 @@ def plot_pce(runs, blocks, corners, destination):
     for column, corner in enumerate(corners):
         top, bottom = axes[0, column], axes[1, column]
         for load, rload in LOADS.items():
-            points = pce_points(runs[("pce", corner, load)])
+            points, _ = pce_points(runs[("pce", corner, load)])
             colour = COLOURS[load]
             powers = rf.column(points, "pav_dbm")
             style = "o" if blocks else "o-"
@@ -195,6 +206,15 @@ def write_runs(path, runs, blocks):
     lines += [f"| {figure} | {bench} | {where} | {commit} | {date} |" for figure, bench, where, commit, date in rows]
     if not blocks:
         lines += ["", "No block runs were given, so pce.png has no model overlay and limiter.png was not drawn."]
+
+    # the rating needs the sweep up to 0 dBm, which CI's peak search does not run
+    lines += ["", "Highest available power with every rectifier device and the clamp within "
+              f"{rf.OXIDE_RATING_V} V, from the pce sweeps:", "",
+              "| Corner | Load | Available power (dBm) |", "|---|---|---|"]
+    for (bench, corner, load), run in runs.items():
+        if bench == "pce":
+            power, by_sweep = rating(run)
+            lines.append(f"| {corner} | {LOAD_NAMES[load]} | {'above ' if by_sweep else ''}{power:.2f} |")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -226,3 +226,130 @@ def test_best_point_at_the_end_of_the_sweep_fails(tmp_path):
     write_plan(tmp_path, "pce", 4, 1.3857e-6, sweep=1)
     with pytest.raises(MeasurementError, match="end of the sweep"):
         rf.pce(str(tmp_path))
+
+
+# PEAK SEARCH RECORDS
+# The levels of each folder are in the order that the deck's search runs them.
+
+SEARCHES = os.path.join(os.path.dirname(__file__), "cases", "pce_search")
+
+
+def test_search_up_reads_its_peak(capsys):
+    rf.pce(os.path.join(SEARCHES, "rising"))
+    result = figures(capsys)
+    assert result["peak_pce_pct"] == pytest.approx(62.0, abs=1e-3)
+    assert result["peak_pav_dbm"] == -14
+    assert result["vout_at_peak_v"] == pytest.approx(0.62 ** 0.5, abs=1e-4)
+    assert result["pce_m13dbm_pct"] == pytest.approx(57.0, abs=1e-3)
+    assert result["points_planned"] == 4
+
+
+def test_search_down_reads_its_peak(capsys):
+    rf.pce(os.path.join(SEARCHES, "falling"))
+    result = figures(capsys)
+    assert result["peak_pce_pct"] == pytest.approx(63.0, abs=1e-3)
+    assert result["peak_pav_dbm"] == -17
+
+
+def test_search_prints_no_stress_or_rating(capsys):
+    # those need the sweep up to 0 dBm, so only make curves prints them
+    rf.pce(os.path.join(SEARCHES, "rising"))
+    result = figures(capsys)
+    assert "rated_pav_dbm" not in result
+    assert "mp_vgd_max_v" not in result
+
+
+def test_sweep_prints_stress_and_rating(capsys):
+    rf.pce(os.path.join(SWEEPS, "complete"))
+    result = figures(capsys)
+    assert result["rated_by_sweep"] == 1
+    assert result["mp_vgs_max_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_search_stopped_at_its_best_point_fails():
+    with pytest.raises(MeasurementError, match="no point 1 dB above"):
+        rf.pce(os.path.join(SEARCHES, "unbracketed"))
+
+
+def test_search_with_a_missing_point_fails():
+    with pytest.raises(MeasurementError, match="planned 4"):
+        rf.pce(os.path.join(SEARCHES, "missing"))
+
+
+def test_sweep_read_as_a_search_fails_at_its_end(tmp_path):
+    # the sweep's first four points, with the best at the top, as a search would leave them
+    for step in range(4):
+        shutil.copy(os.path.join(SWEEPS, "complete", f"pce_{step}"), tmp_path)
+    write_plan(tmp_path, "pce", 4, 1.3857e-6, sweep=0)
+    with pytest.raises(MeasurementError, match="-14 dBm, has no point 1 dB below"):
+        rf.pce(str(tmp_path))
+
+
+@pytest.mark.parametrize("mode", ["", "sweep = 2\n"])
+def test_pce_plan_without_its_mode_fails(tmp_path, mode):
+    for path in glob.glob(os.path.join(SEARCHES, "rising", "pce_[0-9]*")):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "pce_plan").write_text(f"points_planned = 4\npoints_written = 4\nretries = 0\nrecord_stop = 1.3857e-6\n{mode}")
+    with pytest.raises(MeasurementError, match="sweep"):
+        rf.pce(str(tmp_path))
+
+
+def test_searched_peak_takes_the_larger_of_unequal_neighbours_in_both_orders():
+    assert rf.searched_peak([-16, -15, -14], [50, 60, 55], "test") == (-15, 60)
+    assert rf.searched_peak([-16, -15, -14], [55, 60, 50], "test") == (-15, 60)
+    assert rf.searched_peak([-16, -15, -14, -13], [50, 58, 60, 59], "test") == (-14, 60)
+    assert rf.searched_peak([-16, -15, -14, -13], [50, 59, 60, 58], "test") == (-14, 60)
+
+
+# RATIO SEARCH RECORDS
+# The peer's vertex lies at -14.3 dBm in low and -13.7 dBm in high. At 6 dB above it the peer
+# gives 21.895% in both, and the own rectifier 47.2% and 44.8%.
+
+RATIOS = os.path.join(os.path.dirname(__file__), "cases", "ratio_search")
+
+
+@pytest.mark.parametrize("case, vertex, own, best", [
+    ("low", -14.3, 47.2, 0.40 - 0.005 * 0.3 ** 2),
+    ("high", -13.7, 44.8, 0.40 - 0.005 * 0.3 ** 2),
+])
+def test_ratio_search_reads_the_peer_vertex_and_the_ratio(capsys, case, vertex, own, best):
+    rf.ratio(os.path.join(RATIOS, case))
+    result = figures(capsys)
+    assert result["peer_peak_dbm"] == pytest.approx(vertex, abs=1e-3)
+    assert result["own_pce_at_6db_pct"] == pytest.approx(own, abs=1e-2)
+    assert result["pce_ratio"] == pytest.approx(own / 21.895, rel=1e-3)
+    assert result["peer_peak_pce_pct"] == pytest.approx(100 * best, abs=0.01)
+    assert result["own_peak_pce_pct"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_ratio_without_a_point_above_6_db_fails():
+    with pytest.raises(MeasurementError, match="1 dB apart either side of -8.3"):
+        rf.ratio(os.path.join(RATIOS, "unbracketed"))
+
+
+def test_ratio_without_the_own_peak_bracketed_fails():
+    with pytest.raises(MeasurementError, match="own rectifier: the best point, -9 dBm, has no point 1 dB below"):
+        rf.ratio(os.path.join(RATIOS, "own_unbracketed"))
+
+
+def test_ratio_with_a_missing_record_fails(tmp_path):
+    for path in glob.glob(os.path.join(RATIOS, "low", "*")):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "sb_5").unlink()
+    with pytest.raises(MeasurementError, match="planned 7"):
+        rf.ratio(str(tmp_path))
+
+
+# SENSE SEARCH FROM ABOVE
+
+def test_sense_searched_downwards_gives_the_same_crossing(tmp_path, capsys):
+    # -11 dBm is above 1 V, so the search steps down to -12 dBm and halves [-12, -11]
+    levels = [-11, -12, -11.5, -11.75, -11.625, -11.6875]
+    for index, level in enumerate(levels):
+        vout = 1.0 + 0.4 * (level + 11.7)
+        sense_point(tmp_path / f"sense_{index}", level, vout, vout)
+    write_plan(tmp_path, "sense", len(levels), 600 / rf.FREQUENCY)
+    rf.sense(str(tmp_path))
+    result = figures(capsys)
+    assert result["pav_dbm"] == pytest.approx(-11.7, abs=1e-3)
+    assert result["bracket_db"] == pytest.approx(0.0625, abs=1e-6)

@@ -199,10 +199,10 @@ def ratio(folder):
     peer_pce = column(peer, "pce")
     own_curve = column(own, "pce")
     _, peer_best = searched_peak(powers, peer_pce, "ratio, peer")
-    _, own_best = searched_peak(powers, own_curve, "ratio, own rectifier")
     peer_peak, _ = measure.vertex(powers, peer_pce)
     where = peer_peak + 6
     bracketed(powers, where, "ratio")
+    _, own_best = searched_peak(powers, own_curve, "ratio, own rectifier")
     own_pce = measure.interpolate(powers, own_curve, where)
     emit("pce_ratio", own_pce / measure.interpolate(powers, peer_pce, where))
     emit("peer_peak_dbm", peer_peak)
@@ -271,10 +271,17 @@ def emit_stress(tables):
 
 
 def emit_rating(powers, worst):
-    """Highest available power below which every device stays within its oxide rating.
+    power, by_sweep = rated_power(powers, worst)
+    emit("rated_pav_dbm", power)
+    emit("rated_by_sweep", by_sweep)
+
+
+def rated_power(powers, worst):
+    """Highest available power below which every device stays within its oxide rating, and 1
+    where that is only the top of the sweep.
 
     The largest terminal voltage of any device is interpolated between swept levels. When
-    no level reaches the rating, the top of the sweep is printed and rated_by_sweep is 1.
+    no level reaches the rating, the top of the sweep is given with 1.
     """
     powers = np.asarray(powers, dtype=float)
     worst = np.asarray(worst, dtype=float)
@@ -282,12 +289,9 @@ def emit_rating(powers, worst):
         raise MeasurementError(f"a device exceeds {OXIDE_RATING_V} V at the bottom of the sweep")
     over = np.nonzero(worst > OXIDE_RATING_V)[0]
     if len(over) == 0:
-        emit("rated_pav_dbm", powers[-1])
-        emit("rated_by_sweep", 1)
-        return
+        return float(powers[-1]), 1
     k = int(over[0])
-    emit("rated_pav_dbm", float(np.interp(OXIDE_RATING_V, worst[k - 1:k + 1], powers[k - 1:k + 1])))
-    emit("rated_by_sweep", 0)
+    return float(np.interp(OXIDE_RATING_V, worst[k - 1:k + 1], powers[k - 1:k + 1])), 0
 
 
 def device_stress(table):

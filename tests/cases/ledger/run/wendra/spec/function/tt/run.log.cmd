@@ -1,0 +1,1 @@
+cd run/wendra/spec/function/tt && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd run/wendra/spec/pce/tt && stdbuf -oL ngspice -b run.sp
