@@ -26,12 +26,12 @@ set wr_vecnames
 save v(RFP) v(RFN) v(VOUT) vip#branch vin#branch v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xlim.gate)
 
 * PEAK SEARCH
-* Each level is settled on 5 pF from the best level so far and then run for 600 cycles on
-* 100 pF. The search starts at -16 dBm and always runs the missing 1 dB neighbour of the best
-* level, the upper one first, until the best has both, so it climbs to the peak and stops one
-* dB past it. Its PCE estimate counts the storage capacitor's energy as the post does, so
-* both pick the same best level. The sweep runs every other dB from pbottom to 0 dBm, then
-* the two levels beside the best of them.
+* The search starts at -16 dBm and runs the missing 1 dB neighbour of the best level so far,
+* the upper one first, until the best has both. It climbs to the peak and stops 1 dB past it,
+* and each level is settled from the best. Its PCE estimate counts the storage capacitor's
+* energy as the post does, so both pick the same best level. The sweep (sweep=1) runs every
+* other dB from pbottom to 0 dBm, each level settled from the one before, then the two levels
+* beside the best of them. Every level is settled on 5 pF and then run for 600 cycles on 100 pF.
 let coarse = (0 - pbottom)/2 + 1
 let lowest = -25
 let done = vector(27)*0

@@ -67,7 +67,16 @@ def test_a_run_without_its_record_is_reported_and_fails(tmp_path, capsys):
     assert ledger.main(["ledger", str(tree)]) == 1
     out = capsys.readouterr().out
     assert "could not be read" in out
-    assert f"| wendra | pce | 2 | {10000 / TICKS:.0f} | {10000 / TICKS:.0f} | 1 |" in out
+    assert f"| wendra | pce | 2 | at least {10000 / TICKS:.0f} | {10000 / TICKS:.0f} | 1 |" in out
+
+
+def test_a_bench_with_no_run_read_is_not_shown_as_zero(tmp_path, capsys):
+    tree = copy_tree(tmp_path)
+    (tree / "wendra/spec/model/tt/cpu_rusage").unlink()
+    assert ledger.main(["ledger", str(tree)]) == 1
+    out = capsys.readouterr().out
+    assert "| wendra | model | 1 | unread | unread | 1 |" in out
+    assert "| wendra | 5 | at least" in out
 
 
 @pytest.mark.parametrize("text, reason", [

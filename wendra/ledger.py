@@ -130,23 +130,31 @@ def ledger(root):
     return rows, unread
 
 
+def seconds_text(seconds, runs, unread):
+    """A sum of CPU seconds that says so where some of its runs could not be read."""
+    if unread == runs:
+        return "unread"
+    return f"at least {seconds:.0f}" if unread else f"{seconds:.0f}"
+
+
 def markdown(rows, unread):
     lines = ["| Configuration | Bench | Runs | CPU-s | Longest run (CPU-s) | Unread runs |",
              "|---|---|---|---|---|---|"]
     for row in rows:
         bench = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
-        lines.append(f"| {row['configuration']} | {bench} | {row['runs']} | {row['seconds']:.0f} | "
-                     f"{row['longest']:.0f} | {row['unread']} |")
+        longest = "unread" if row["unread"] == row["runs"] else f"{row['longest']:.0f}"
+        lines.append(f"| {row['configuration']} | {bench} | {row['runs']} | "
+                     f"{seconds_text(row['seconds'], row['runs'], row['unread'])} | {longest} | {row['unread']} |")
     totals = {}
     for row in rows:
         total = totals.setdefault(row["configuration"], {"runs": 0, "seconds": 0.0, "unread": 0})
         for key in total:
             total[key] += row[key]
+    totals_all = {key: sum(total[key] for total in totals.values()) for key in ("runs", "seconds", "unread")}
     lines += ["", "| Configuration | Runs | CPU-s | Unread runs |", "|---|---|---|---|"]
-    for name, total in totals.items():
-        lines.append(f"| {name} | {total['runs']} | {total['seconds']:.0f} | {total['unread']} |")
-    lines.append(f"| all | {sum(t['runs'] for t in totals.values())} | "
-                 f"{sum(t['seconds'] for t in totals.values()):.0f} | {len(unread)} |")
+    for name, total in [*totals.items(), ("all", totals_all)]:
+        lines.append(f"| {name} | {total['runs']} | {seconds_text(total['seconds'], total['runs'], total['unread'])} | "
+                     f"{total['unread']} |")
     if unread:
         lines += ["", "The CPU time of these runs could not be read, so the sums above leave them out:", ""]
         lines += [f"- {path}: {reason}" for path, reason in unread]
