@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: bench test pytest signoff lock clean layout sweep curves directions ledger
+.PHONY: bench test pytest signoff lock clean layout sweep curves directions
 
 # the main bench at typical, with its figures
 bench: $(VENV)/ready layout
@@ -55,9 +55,9 @@ directions: $(VENV)/ready layout
 	exit $$status
 	python3 -m wendra.directions record build/directions doc/directions
 
-# transistor curves of the datasheet, with the model and limiter from make sweep's block runs,
-# and the rated power of each pce sweep; the 100 kOhm sweeps start at -24 dBm, since their peak
-# lies below -18 dBm, the nine runs side by side
+# transistor curves of the datasheet, with the model and limiter from make sweep's block runs;
+# the 100 kOhm sweeps start at -24 dBm, since their peak lies below -18 dBm,
+# the nine runs side by side
 curves: $(VENV)/ready layout
 	@test -d build/sweep/tt || { echo "curves: run make sweep first" >&2; exit 1; }
 	@rm -rf build/curves
@@ -124,6 +124,7 @@ lock:
 	signoff lock
 
 # CPU seconds of every bench run that the last make signoff left in build/signoff
+.PHONY: ledger
 ledger: $(VENV)/ready
 	$(PYTHON) -m wendra.ledger build/signoff
 
