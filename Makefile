@@ -86,7 +86,7 @@ curves: $(VENV)/ready layout
 	@for corner in tt ss_cold ff_hot; do \
 		for load in 50k 100k; do \
 			case $$load in 100k) bottom=-24 ;; *) bottom=-18 ;; esac; \
-			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --at pbottom=$$bottom --samples 0 -j 1 \
+			signoff sim signoff/wendra.toml pce --corner $$corner --at rload=$$load --at pbottom=$$bottom --at sweep=1 --samples 0 -j 1 \
 				--out build/curves/pce_$${load}_$$corner > build/curves/pce_$${load}_$$corner.log 2>&1 & \
 			echo $$! > build/curves/pce_$${load}_$$corner.pid; \
 		done; \
@@ -142,6 +142,11 @@ signoff: $(VENV)/ready layout
 
 lock:
 	signoff lock
+
+# CPU seconds of every bench run that the last make signoff left in build/signoff
+.PHONY: ledger
+ledger: $(VENV)/ready
+	$(PYTHON) -m wendra.ledger build/signoff
 
 # every drawn leaf, then the macro's top cell and its LEF, in batch Magic with the kit's device generators
 LEAVES := $(basename $(notdir $(wildcard layout/wendra_*.tcl)))
