@@ -36,11 +36,12 @@ save v(RFPS) v(RFNS) v(VOUTS) vips#branch vins#branch v(RFPF) v(RFNF) v(VOUTF) v
 * then run for 1 us and 600 cycles on 100 pF, of which the last 200 are read. The self-biased
 * rectifier relaxes from the 3 pF preset with a time constant of about 0.5 us at 0 dBm, which
 * left 21 mV of creep across the window when the record began 0.92 us in.
-* The levels are whole dBm and come in three searches, each of which runs the missing 1 dB
-* neighbour of its best level, the upper one first, until the best has both: the peer's peak
-* from -16 dBm, then the levels either side of 6 dB above the peer's vertex through its best
-* level and neighbours, then the own rectifier's peak. The PCE estimates count the storage
-* capacitor's energy as the post does. Each level is preset from the level run before it,
+* The levels are whole dBm, in three steps. The first climbs to the peer's peak from -16 dBm,
+* running the missing 1 dB neighbour of the best level, the upper one first, until the best
+* has both. The second runs the levels either side of 6 dB above the vertex through the peer's
+* best level and its neighbours. The third climbs to the own rectifier's peak as the first
+* did. The PCE estimates count the storage capacitor's energy as the post does, so the deck
+* and the post pick the same best levels. Each level is preset from the level run before it,
 * scaled as the square root of the power, since the second search jumps about 6 dB. Every
 * vector that lives across levels is made before the first transient, because a vector made
 * later belongs to that transient's plot and is gone after the next.
