@@ -1,9 +1,11 @@
 import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
-from wendra import ledger
+from wendra import ledger, model_bench
 from wendra.measure import MeasurementError
 
 TREE = os.path.join(os.path.dirname(__file__), "cases", "ledger", "run")
@@ -122,3 +124,15 @@ def test_a_missing_folder_fails(tmp_path):
         ledger.ledger(str(tmp_path / "absent"))
     with pytest.raises(MeasurementError):
         ledger.ledger(str(tmp_path))
+
+
+def test_the_model_bench_record_reads_back(tmp_path, monkeypatch):
+    # a child that spins for a moment, so that the children's time is not zero
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    model_bench.record_cpu()
+    (tmp_path / "command.log.cmd").write_text("cd . && python3 -m wendra.model_bench\n")
+    seconds = ledger.run_seconds(str(tmp_path))
+    figures = dict(line.split(" = ") for line in (tmp_path / "cpu_rusage").read_text().splitlines())
+    assert float(figures["children_s"]) > 0
+    assert seconds == pytest.approx(float(figures["children_s"]) + float(figures["own_s"]), abs=2e-3)
