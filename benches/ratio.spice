@@ -90,6 +90,9 @@ while step < 25
 * Either side of the target by a tenth of a dB, so that the post's own vertex is bracketed too.
         let first = floor(target - 0.1)
         let last = ceil(target + 0.1)
+        if last gt 1
+          let last = 1
+        end
         let search = 2
       end
     end
