@@ -21,6 +21,9 @@ VIN SN RFN 0
 XDUT RFP RFN VOUT 0 wendra_rect
 * The match's shunt is mostly MOS capacitance that follows the drive, so it runs with the core.
 XMATCH RFP RFN 0 wendra_match
+* The off modulator's switch junctions and bias resistors load the node with the drive, so it runs
+* with the core in its harvest state, supplied from the held rail.
+XMOD RFP RFN 0 VOUT 0 wendra_mod
 VOUT VOUT 0 {vo}
 
 .control
