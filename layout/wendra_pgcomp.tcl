@@ -286,7 +286,7 @@ track 11.2 [jog XMW2 l XMW3 l 11.2 -0.2] [stub XMW4 g 11.2]
 # CAPACITORS
 # Each MIM takes its net from a met4 strap off the top plate onto a via3 clear of the plate.
 # Unrelated met3 must stay 1.34 um from a capm edge, so the tracks pass well above XCW and
-# XCM, and no capm crosses a rail.
+# XCM and below XCP and XCG, and no capm crosses a rail.
 
 set watch_cap [generate sky130_fd_pr__cap_mim_m3_1 cw {w 3 l 3}]
 set mirror_cap [generate sky130_fd_pr__cap_mim_m3_1 cm {w 5 l 5}]
@@ -294,6 +294,10 @@ set armed_cap [generate sky130_fd_pr__cap_mim_m3_1 ca {w 14 l 14}]
 place $watch_cap XCW 73.43 3.9
 place $mirror_cap XCM 81.8 4.9
 place $armed_cap XCA 100.73 9.4
+set pgb_cap [generate sky130_fd_pr__cap_mim_m3_1 cp {w 4.5 l 4.5}]
+set pg_cap [generate sky130_fd_pr__cap_mim_m3_1 cg {w 10.8 l 4.7}]
+place $pgb_cap XCP 3.98 13.25
+place $pg_cap XCG 84.73 14.35
 
 # XCW: top plate to WATCH, bottom plate to VOUT
 rect m4 71.81 5.0 72.19 8.99
@@ -316,6 +320,22 @@ via2 107.6 2.8
 via2 107.6 4.0
 vwire m2 107.6 4.0 1.0
 via1_narrow 107.6 1.0
+
+# XCP: top plate to PGB, bottom plate to VOUT
+rect m4 2.81 7.81 3.19 11.6
+via3 3.0 8.0
+via2 6.5 15.2
+vwire m2 6.5 15.2 18.0
+via1_narrow 6.5 18.0
+
+# XCG: top plate to PG, bottom plate to VSS
+# The strap leaves the plate westward and drops onto the end of the PG track.
+rect m4 75.71 7.81 76.09 14.54
+rect m4 75.71 14.16 79.6 14.54
+via3 75.9 8.0
+via2 91.0 12.5
+vwire m2 91.0 12.5 1.0
+via1_narrow 91.0 1.0
 
 # RAILS
 rect m1 0 0 $width 2.0

@@ -69,5 +69,13 @@ XNPA PGB ABOVE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1
 XNPB PGB ARMED VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIN PG PGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds PG low at low VOUT
 XIP PG PGB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCP PGB VOUT sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; PGB rides VOUT up
+XCG PG VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=4.7 ; swamps the coupling onto PG
+
+* Below about 0.45 V of VOUT every device here is in weak inversion and carries a few nA,
+* while a start-up ramps the rail by about 3 V/us. The nodes then sit where their coupling
+* capacitances put them, and PG rose to half of VOUT through its few fF to VOUT, PGB and VREF.
+* XCP carries PGB with the rail, so XIN gets the whole of VOUT as gate drive and XIP none,
+* and XCG holds PG near VSS until XIN conducts.
 
 .ends wendra_pgcomp

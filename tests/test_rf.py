@@ -9,6 +9,9 @@ from wendra import rf
 from wendra.measure import MeasurementError
 
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
 def write(path, columns):
     names = list(columns)
     with open(path, "w") as handle:
@@ -63,6 +66,67 @@ def test_startup_without_power_good_fails(tmp_path):
 
 def test_startup_that_drops_again_fails(tmp_path):
     startup_record(tmp_path, 1.0, stays_high=False)
+    with pytest.raises(MeasurementError):
+        rf.startup(str(tmp_path))
+
+
+def rising_record(folder, bumps, stop=5e-6):
+    """A start-up record with VOUT rising linearly to 1.2 V over 1.2 us and PG rising at 1.0 us;
+    each bump lifts PG to a given share of VOUT between two VOUT levels."""
+    t = np.linspace(0, stop, 5001)
+    vout = np.minimum(1e6 * t, 1.2)
+    pg = np.where(t >= 1.0e-6, vout, 0.0)
+    for low, high, share in bumps:
+        pg = np.where((vout > low) & (vout < high) & (t < 1.0e-6), share * vout, pg)
+    write(folder / "startup", {"time": t, "vout": vout, "pg": pg})
+    write_plan(folder, "startup", 1, 5e-6)
+
+
+def test_share_of_a_known_bump(tmp_path, capsys):
+    rising_record(tmp_path, [(0.55, 0.65, 0.3)])
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["pg_share_max"] == pytest.approx(0.3, abs=1e-3)
+    assert result["vout_pg_valid_v"] == pytest.approx(0.65, abs=2e-3)
+
+
+@pytest.mark.parametrize("bumps", [
+    [(0.55, 0.6, 0.4), (0.7, 0.75, 0.2)],
+    [(0.55, 0.6, 0.2), (0.7, 0.75, 0.4)],
+])
+def test_share_takes_the_larger_bump_in_either_order(tmp_path, capsys, bumps):
+    rising_record(tmp_path, bumps)
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["pg_share_max"] == pytest.approx(0.4, abs=1e-3)
+    assert result["vout_pg_valid_v"] == pytest.approx(0.75, abs=2e-3)
+
+
+def test_bump_under_the_window_sets_only_the_valid_level(tmp_path, capsys):
+    rising_record(tmp_path, [(0.2, 0.3, 0.5)])
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["pg_share_max"] == pytest.approx(0.0, abs=1e-9)
+    assert result["vout_pg_valid_v"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_bump_above_the_window_is_left_to_the_rise(tmp_path, capsys):
+    rising_record(tmp_path, [(0.88, 0.92, 0.5)])
+    rf.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["pg_share_max"] == pytest.approx(0.0, abs=1e-9)
+    assert result["vout_pg_valid_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_share_of_a_record_that_stops_short_fails(tmp_path):
+    rising_record(tmp_path, [(0.55, 0.65, 0.3)], stop=0.8e-6)
+    with pytest.raises(MeasurementError):
+        rf.startup(str(tmp_path))
+
+
+def test_garbled_startup_record_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "startup_garbled"), tmp_path / "startup")
+    write_plan(tmp_path, "startup", 1, 5e-6)
     with pytest.raises(MeasurementError):
         rf.startup(str(tmp_path))
 

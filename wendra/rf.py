@@ -207,7 +207,35 @@ def startup(folder):
     emit("t_pgood_us", 1e6 * rise)
     emit("pg_rises", len(rises))
     emit("vout_at_pgood_v", measure.value_at(t, table["vout"], rise))
+    share, valid = pg_share(t, table["vout"], table["pg"])
+    emit("pg_share_max", share)
+    emit("vout_pg_valid_v", valid)
     emit_plan(plan)
+
+
+# POWER-GOOD WHILE THE RAIL RISES
+
+SHARE_FROM_V = 0.5
+SHARE_TO_V = 0.85  # the lowest rising threshold that the specification allows
+VALID_SHARE = 0.1
+
+
+def pg_share(t, vout, pg):
+    """Largest PG/VOUT while VOUT first climbs from SHARE_FROM_V to SHARE_TO_V, and the VOUT
+    above which PG stays under VALID_SHARE of VOUT until then."""
+    start = measure.first_crossing(t, vout, SHARE_FROM_V, "rise")
+    stop = measure.first_crossing(t, vout, SHARE_TO_V, "rise")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    rails = np.interp(times, t, vout)
+    share = float(np.max(np.interp(times, t, pg) / rails))
+
+    # PG is judged against VOUT only where the rail has some voltage, so a sample on a rail
+    # under 1 mV counts as invalid.
+    early = t < stop
+    invalid = early & ~(pg <= VALID_SHARE * np.maximum(vout, 1e-3))
+    valid = float(np.max(vout[: np.nonzero(invalid)[0][-1] + 1])) if np.any(invalid) else 0.0
+    return share, valid
 
 
 def tag(pav_dbm):
