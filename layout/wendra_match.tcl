@@ -17,7 +17,7 @@ source layout/devices.tcl
 
 set top_gate [generate sky130_fd_pr__nfet_03v3_nvt nt {w 5 l 0.5 nf 6 topc 1 botc 0 guard 0}]
 set bottom_gate [generate sky130_fd_pr__nfet_03v3_nvt nb {w 5 l 0.5 nf 6 topc 0 botc 1 guard 0}]
-set cm_side 5.2
+set cm_side 5.4
 set mim [generate sky130_fd_pr__cap_mim_m3_1 cm [list w $cm_side l $cm_side]]
 set mim_y [expr {$cm_side / 2 + 0.93}]
 

@@ -5,9 +5,9 @@
 * (thinner oxide at ff with cap low, thicker at ss with cap high) and is about a third of it at the pairings.
 
 * FIXED MIM
-* 5.2 x 5.2 um, about 60 fF: tops the pair, the drawn macro, the off modulator and the pads up to the
+* 5.4 x 5.4 um, about 65 fF: tops the pair, the drawn macro, the off modulator and the pads up to the
 * node that the coil resonates
-XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * DIFFERENTIAL MOS CAPACITANCE
 * Gate on one RF node, source and drain on the other. The native threshold sits near zero, so at least one
