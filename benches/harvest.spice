@@ -92,5 +92,10 @@ echo "points_planned = $&planned" > harvest_plan
 echo "points_written = $&written" >> harvest_plan
 echo "retries = $&retries" >> harvest_plan
 echo "record_stop = 1.3857e-6" >> harvest_plan
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end

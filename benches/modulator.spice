@@ -82,5 +82,10 @@ echo "points_written = $&written" >> modulator_plan
 echo "retries = $&retries" >> modulator_plan
 echo "record_stop = 1e-6" >> modulator_plan
 echo "switch_time = 0.5e-6" >> modulator_plan
+
+* CPU TIME
+* The kernel's count for this ngspice process, for the ledger. ngspice would expand a dollar
+* sign and take a redirection itself, so the process is found through /proc without either.
+shell grep PPid /proc/self/status | cut -f2 | xargs -I N grep PPid /proc/N/status | cut -f2 | xargs -I N dd if=/proc/N/stat of=ngspice_stat status=none
 .endc
 .end
