@@ -14,7 +14,7 @@ first runs at the locked corners were read the same way (row M1). The move of
 the node capacitance into an antiparallel MOS pair, in place of the trim, was
 reviewed by a reviewer with the specification and the changed plan, who
 simulated a copy with the lvt pair (rows N1 to N4). The native pair that was
-built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). The plan for drawing the whole macro was reviewed by a reviewer with the specification, the plan's Layout section and the design as it stood, without simulation, and the plan was changed for each finding (rows L1 to L5). Each finding
+built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). The plan for drawing the whole macro was reviewed by a reviewer with the specification, the plan's Layout section and the design as it stood, without simulation, and the plan was changed for each finding (rows L1 to L5). The landing of the drawn macro was read as a review with runs outside the configurations (rows D1 to D3), and a reviewer with the specification and the plan's new Modes, Backscatter modulator and Two-stage macro sections worked cases by hand for the lossy match, the switch, the logic and the CI time (rows B1 to B5, of which B3 and B4 belong to the encoder and WENDRA-2 and are kept with them). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -474,3 +474,73 @@ project that covers it. Rows marked "not built yet" stay in
        puts the extracted cells ahead of a deck's includes, because ngspice
        keeps the first definition of a subcircuit.
      - LVS of the whole macro in ``signoff/wendra_macro.toml``
+   * - D1
+     - From zero at -10 dBm on 20 pF, PG sits at 0.15 V with VOUT still 0
+       and follows VOUT at about half of it for the first 0.2 us (0.27 V at
+       a VOUT of 0.52 V at tt, 0.27 to 0.29 V at 0.60 to 0.65 V at ss_cold
+       and ss, 0 C, cap low), where a load powered from VOUT sees PG at its
+       own threshold.
+     - serious
+     - Below about 0.45 V of VOUT the comparator's output stage has no
+       drive. A MIM from PGB to VOUT carries PGB up with the rail so that
+       the output pull-down is driven from the start, and 0.1 pF from PG to
+       VSS swamps PG's coupling. The 0.15 V at zero came from the bench's
+       VREF step through the wiring. The datasheet states PG valid from
+       0.19 V of VOUT.
+     - ``startup`` (pg_share_max, at most 0.1) at the locked corners in
+       ``signoff/wendra.toml`` and at the four cap pairings in
+       ``signoff/crossings.toml``
+   * - D2
+     - The datasheet's 100 kOhm model lines and axis labels start at
+       -18 dBm while its transistor points start at -24 dBm.
+     - minor
+     - The model lines span each load's points and the axis is labelled
+       from the lowest point.
+     - ``make curves`` (doc/curves.py)
+   * - D3
+     - The model's dr_50k is 3.43 at fs, 70 C, resistors and caps low and
+       3.40 at fs, 0 C, resistors and caps high, against 4.6 or more at the
+       locked corners.
+     - serious
+     - None found. The high edge is M1's crossover conduction and the low
+       edge the slow NMOS's forward drop, and the match's efficiency rises
+       across the band. Three attempts on the rectifier's widths reached at
+       most 3.48 and 3.76 (design notes, Dynamic range at the fs corners).
+       The row stays open with its figures.
+     - ``model`` (dynamic_range_fs) at fs_hot_rlow and fs_cold_high in
+       ``signoff/crossings.toml``; open in ``signoff/pending``
+   * - B1
+     - The modulation depth was sized on a lossless match. On the Q 30
+       coil 27 fF gives abs(dGamma) of 0.32 to 0.37, and RMB's end
+       capacitance takes another 12 fF off, so the planned modulator gives
+       about 0.2.
+     - serious
+     - Sized on the extracted match, core and modulator with RMB's ends
+       counted: CMOD 9 x 9 um, RMB 240 kOhm, a 40/0.5 switch. abs(dGamma)
+       reads 0.548 or more at every locked corner and pairing. CM was
+       retuned to 5.4 um with the off modulator in the node.
+     - ``modulator`` (delta_gamma, at least 0.5) at the locked corners, at
+       the four cap pairings and on the drawn leaf in
+       ``signoff/wendra_leaves.toml``; the lowest VOUT over a frame comes
+       with the uplink bench (not built yet)
+   * - B2
+     - A native switch conducts below a VOUT of about 0.8 V, so the macro
+       would power up in the reflect state whatever MOD is, and a model
+       holding the modulator from one run per state would not see its
+       loss at the low end.
+     - serious
+     - XMS is an nfet_g5v0d10v5, off at VGS = 0, with its channel biased
+       at VOUT through RMB in the harvest state. The model's core runs hold
+       the off modulator beside the core. At -20 dBm, where the rail is
+       0.13 to 0.31 V, the channel's trough still falls 0.01 to 0.30 V below
+       the gate and the off modulator takes 5.8 to 10.8% of the pin power.
+     - ``make harvest`` (doc/harvest); ``model`` (dr_50k with the modulator
+       in place); ``clamp`` (XMS stress, at most 5.5 V)
+   * - B5
+     - CI would take 40 to 57 minutes with the modes and WENDRA-2.
+     - serious
+     - Peak searches of 3 to 6 points for the pce and ratio rows, the sense
+       bracket from -11 dBm, the rows with the longest runs first in every
+       configuration, and a ledger of CPU seconds for each bench from the
+       run folders of a whole run.
+     - The CI time and the ledger in the README

@@ -61,6 +61,7 @@ Failures met while designing, each with its cause and fix.
 - **With XMW1's body on VOUT the idle bench found TAP at -1.75e9 V at tt**, a false operating point of the res_xhigh_po divider, so XMW1 keeps its own well.
 - **The slow copies of the pgood bench met a false divider operating point (-1.15 V)** in two mismatch samples at tt. Both rails are held at zero for the operating point with `.ic`.
 - **Limiter plus monitor draws 1.50 uA at ff, 70 C, 1.0 V, low resistance and 1.57 to 1.61 uA at sf, 70 C, 1.0 V** (idle bench at the crossings), against 0.84 uA at tt. The comparator's pair XM2 and XM4 sits in weak inversion with 0.45 V on its gates, so its bias grows exponentially with temperature and threshold. Not fixed yet. The new reference watch (below) leaves the figure at 1.505 uA at ff, 70 C, low resistance, 1.0 V (idle bench with `signoff sim`, 2026-12-24), since it adds only the off currents of its nfets.
+- **PG followed VOUT at about half of it for the first 0.2 us of a start-up** (0.27 V at a VOUT of 0.52 V at tt, startup bench on the flat extraction). Below about 0.45 V of VOUT every device of the comparator is in weak inversion and carries only nanoamperes. ARMED stays at 0, so the output stage's nfets are off and the small pull-up on PGB cannot carry PGB along, which leaves PGB near VOUT/2 and XIN with 1 to 2 nA of pull-down, while the rail's ramp of about 3 V/us couples some 10 nA into PG. A wider or shorter XIN did not help (0.20 V at VOUT = 0.5 V either way), and a native pull-down would draw about 46 nA whenever PG is high. A 4.5 x 4.5 um MIM from PGB to VOUT (XCP) now carries PGB up with the rail, so XIN has full gate drive from the start, and a 0.1 pF MIM from PG to VSS (XCG) swamps PG's coupling. PG over VOUT from 0.5 V of VOUT up to 0.85 V reads at most 0.044 at the locked corners and 0.054 at the cap pairings, PG stays under a tenth of VOUT once VOUT passes 0.19 V, and PG rises 9 to 17 ns later than before (`signoff sim` of the startup bench at seven corners, 2026-12-25). The 0.15 V that PG showed with VOUT still at 0 came from the bench: it starts with VREF already at 0.45 V, and that step couples into PG through about 3 fF of wiring between the VREF and PG risers.
 
 ## Layout
 
@@ -95,6 +96,28 @@ Failures met while designing, each with its cause and fix.
 - **`make curves` failed at 100 kOhm at tt and ff_hot** (2026-12-24, commit b49032c), because the pce post refuses a best point at the end of the sweep and the peak into 100 kOhm lies at or below -18 dBm, the bottom of the sweep. The bottom is now a deck parameter (pbottom, -18 dBm by default), and `make curves` sets it to -24 dBm at 100 kOhm, where the peaks fall at -19 to -17 dBm.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
 - **The flat extraction made every RF transient of the whole macro about 40% slower** (the function bench at tt took 42 s against 30 s on the schematic leaves and the drawn core, ngspice alone on one core, 2026-12-25). Magic extracts a device per finger, so the native pair runs as 24 instances instead of 2 and the clamp as 10 instead of 1, and the extraction adds 134 capacitors. Merging the native fingers in a copy of the netlist gave 37 s, and dropping the capacitors as well 32.6 s. The configuration wendra took 1,717 s alone (`signoff run` at 3b8c792), 1,110 s of it rows and 606 s the planted faults, of which about 600 s was the gate-coupling fault rerunning the model bench at three corners. That fault is now caught by the function row (0.23 to 0.50 V against the 1 V limit), and the four configurations run side by side in `make signoff`, so CI took 1,735 s (CI run of 8ae4605) and 1,569 s at 188dd51.
+- **CI had no room for the modes.** The CI run of 4e6477d took 29.6 minutes with about 11,400 CPU-s of simulation, and the ratio and model runs were its longest. The pce bench now climbs in 1 dB steps from -16 dBm, running the missing neighbour of the best level so far, and stops once the best has a written point 1 dB below and above it (3 to 4 points instead of 12). The ratio bench climbs the same way to the peer's peak, runs the whole-dBm levels around 6 dB above the peer's vertex, and climbs to the own rectifier's peak (6 levels instead of 21). The sense bench brackets from -11 dBm up or down instead of from -15 dBm, and halves the same whole-dBm bracket four times. On the design before the modulator every figure came out as the sweep's: peak PCE 64.6041, 59.8676 and 64.6134% at tt, ss_cold and ff_hot (0.0000 points apart), the 8 mismatch samples 64.31 to 64.94%, pce_ratio 1.831742 against 1.831751 at 50 kOhm and 2.063835 against 2.064499 at 100 kOhm (the largest PCE difference 0.012 points), and sense within 0.05 mdB at the locked corners and ss, 0 C, cap low (`signoff sim` of each deck before and after, 2026-12-25). The CPU per run fell by 63 to 75% for pce and ratio and by 35% for sense. The device stress and the highest power with every device within 1.95 V need the whole sweep, which `make curves` runs (`--at sweep=1`).
+
+## Backscatter modulator
+
+The modulator (wendra_mod) hangs CMOD1 and CMOD2 (9 x 9 um) from the RF pins onto an nfet_g5v0d10v5 switch of 40/0.5, whose channel is biased from MODB through RMB1 and RMB2 (240 kOhm each). Closing the switch can only add capacitance, so the reflect state sits on the high side of the tuning. The figures below are from `signoff sim` of the modulator bench on the leaf extractions, 2026-12-25, unless another run is named.
+
+- **CMOD at 7.6 um gave abs(dGamma) of only 0.437 at ff_hot.** The off switch's junction and overlap capacitance (about 17 fF) and RMB's end capacitance both come off the reflect state's CMOD/2. 8.5 um gave 0.522 and 9.5 um 0.599 at ff_hot, and 9 um is kept.
+- **A wider switch lowered the depth.** XMS at 80 um gave 0.371 against 0.437 at 40 um (ff_hot, CMOD 7.6 um), because its off capacitance grew faster than its on-resistance fell.
+- **With CM at 6 um both states moved the same way at ss_cold.** The harvest state sat on the high-capacitance side of resonance, and abs(dGamma) was 0.508. Retuning CM puts the harvest state a little below resonance at most corners (a negative phase of Gamma), so the reflect state crosses to the other side, and ss_cold reads 0.626.
+- **The off modulator pulled the node up and cost 87 mV at ff, 70 C, cap high** (function bench on the macro's flat extraction with CM at 6 um: 1.009 V against 1.096 V without the modulator). CM was retuned on that extraction. VOUT at -10 dBm into 50 kOhm at tt, ss_cold, ff_hot, ss/0 C/cap low, ff/70 C/cap high, tt/cap high and tt/cap low:
+
+  | CM (um) | tt | ss_cold | ff_hot | ss, cap low | ff, cap high | tt, cap high | tt, cap low |
+  |---|---|---|---|---|---|---|---|
+  | 6.0 | 1.177 | 1.158 | 1.086 | 1.209 | 1.009 | 1.126 | 1.194 |
+  | 5.4 | 1.199 | 1.219 | 1.095 | 1.136 | 1.074 | 1.192 | 1.169 |
+  | 5.2 | 1.192 | 1.222 | 1.090 | 1.090 | 1.088 | 1.201 | 1.146 |
+  | 5.0 | 1.178 | 1.213 | 1.081 | 1.034 | 1.097 | 1.203 | 1.117 |
+
+  At 5.2 um the sense bench read -10.45 dBm at ss, 0 C, cap low, over the -10.5 dBm aim, and at 5.4 um it reads -10.72 dBm there and -11.01 dBm or lower at every other corner and pairing, so CM is 5.4 x 5.4 um.
+- **The model missed its agreement row at tt by 0.3 points while the modulator was only in the macro** (4.298 points with CM at 5.4 um). Its block runs held the node without the off modulator. The core deck of the model now runs wendra_mod beside the core in its harvest state.
+- **The reflect state keeps little power where the node is already high.** At -10 dBm it keeps 26% of the harvest state's pin power at tt, 41% at ff_hot and 10% at ff, 70 C, cap high, and VOUT falls from 1.095 to 0.93 V within the 0.5 us reflect half of the bench there. The planned 51 to 83% assumed a depth of exactly 0.5, and the cap spread forces a larger capacitance step to hold 0.5 at its worst pairing (0.548 at ff, 70 C, cap high). The lowest VOUT over a whole FM0 frame is judged by the uplink row, which comes with the encoder.
+- **The switch starts to conduct at the bottom of the range.** At -20 dBm the rail is only 0.13 to 0.31 V and the channel's trough falls below VSS, so XMS's gate sits 0.15 V (tt), 0.30 V (ss_cold) and 0.006 V (ff_hot) above it, and the off modulator takes 8.1, 10.8 and 5.8% of the pin power (`make harvest`, doc/harvest). From -18 dBm up the trough holds VGS at -0.08 V or lower, and at -10 dBm the share is 3.0 to 3.5%.
 
 ## Model
 
@@ -135,6 +158,28 @@ With the native pair in the match the function row at ss_cold no longer binds th
 
 CP3/CP4 and RFB1/RFB2 were left at 21 x 21 um and 128 kOhm: the smaller coupling capacitor of M1's second attempt moved the range by 0.01 on the MIM-only match (Dynamic range at ff_hot, above), and RFB sets only the gate's DC level, which already sits at VOUT. Attempt 4 is kept. It holds every constraint and lifts the range at every corner the model runs: 8.17 at tt (6.56 before), 18.31 at ss_cold, 4.985 at ff_hot, 4.49 at ff_hot_chigh (4.04) and 9.67 at ss_cold_clow (8.18). The weaker reverse path also helps the thin ff corners: sense reads -11.23 dBm at ff_hot (-11.02), -10.59 dBm at ff_hot_chigh (-10.49) and -10.73 dBm at ss_cold_clow, and the function bench 1.048 V at ff_hot_chigh (1.038 V); sense at ss_cold reads -11.88 dBm. The aim of 5 at ff_hot is missed by 0.015. Between attempts 4 and 2 the range grows by about 0.15 and the peak PCE at tt falls by about 0.55 points for each 0.01 um of L, so the range reaches 5 near L = 0.381 um and the PCE budget at tt ends near 0.384 um; the layout grid of 0.005 um leaves 0.385 um, which by the same slopes loses about 2.06 points at tt. The row dynamic_range (at least 4) is met.
 
+### Dynamic range at the fs corners
+
+The model reads dr_50k of 3.433 at fs, 70 C, resistors and caps low and 3.419 at fs, 0 C, resistors and caps high on the design before the modulator (`signoff sim` of the model bench in signoff/crossings.toml, 2026-12-25), against 4.6 or more at the locked corners. With the off modulator in the node and CM at 5.4 um the two read 3.480 and 3.392 (same bench, merged tree of 2026-12-25). The band's two edges have different causes, from the model's split of the pin power:
+
+| Corner | Edge | VOUT (V) | Match | Forward loss | Reverse loss | Reverse conductance (uS) |
+|---|---|---|---|---|---|---|
+| fs, 70 C, low | low | 0.436 | 36.3% | 28% | 7% | 18.8 |
+| fs, 70 C, low | high | 0.898 | 44.8% | 16% | 31% | 62.8 |
+| fs, 0 C, high | low | 0.475 | 39.6% | 25% | 1% | 2.3 |
+| fs, 0 C, high | high | 1.021 | 53.5% | 14% | 27% | 49.6 |
+
+The high edge is M1's crossover conduction, with the reverse conductance rising from 4 to 18 uS at the peak to 50 to 63 uS. The low edge is the slow NMOS's forward drop at low drive. In pin power the band spans 4.24 and 4.62, but the match's efficiency rises by 9 to 14 points across it as the node's resistance falls from about 31 to 20 kOhm toward the coil's matched value, which takes the range in available power under 4. Three attempts were made on copies of the leaves' extracted netlists in which the finger widths were changed (no layout was redrawn, MP's length was left at 0.38 um, since its cost at tt is recorded above):
+
+| Attempt | dr_50k fs, 70 C / fs, 0 C | Function tt / ss_cold / ff_hot (V) | Function ss/cap low, ff/cap high (V) | Sense ff/cap high, ss/cap low (dBm) |
+|---|---|---|---|---|
+| baseline | 3.433 / 3.419 | 1.218 / 1.252 / 1.105 | 1.108 / 1.096 | -11.18 / -10.53 |
+| 1. MN1/MN2 16/0.15 | 3.425 / 3.649 | 1.223 / 1.235 / 1.110 | not run | not run |
+| 2. MP1/MP2 20/0.38 | 3.477 / 3.500 | 1.208 / 1.247 / 1.102 | not run | not run |
+| 3. both | 3.483 / 3.762 | 1.224 / 1.241 / 1.116 | 1.177 / 1.080 | -10.98 / -10.89 |
+
+A wider NMOS adds capacitance that retunes the node, so both edges move down together. A narrower PMOS cuts the high edge's reverse share from 31 to 27%. Attempt 3 is the best and stays under 4, and its pce run at tt wrote only 5 of 12 points (a 100 pF run failed at its first time point from a 0.98 V preset), whose peak read about 61.8% against 64.6%. None was taken. The row stays open in signoff/pending with the figures of the design as built. The levers left are the PMOS threshold at the crossover, which is MP's length and is bounded by peak PCE at tt, and a match that stays flat across the band, which the fixed Q 30 coil does not allow without losing sensitivity.
+
 ## Where the design leaves the plan
 
 - **Match trim.** The node capacitance is not trimmed. It sits mostly in the native pair of wendra_match (design notes, Rectifier and match), which the plan allows where it meets the same rows at the same pairings. wendra_match and the macro have no TRIM0 to TRIM2 ports, and no bench searches a code.
@@ -142,5 +187,7 @@ CP3/CP4 and RFB1/RFB2 were left at 21 x 21 um and 128 kOhm: the smaller coupling
 - **Limiter diode bias.** The plan asks for diodes near their zero-temperature-coefficient current at the knee. The single 2/120 diode drifts by 0.7 mV/K, because a diode at that current would drop about 1.5 V and put the knee near 1.9 V at tt.
 - **Start-up time.** The plan expects VOUT to cross 0.9 V 1.2 to 2 us after RF is applied. The start-up bench crossed it at 0.35 to 0.48 us, and PG rose at 0.51 to 0.66 us (CI run of adb2838), because the rectifier's input resistance stays low while the 20 pF charges.
 - **Clamp current.** The plan budgets 300 to 500 uA from the rectifier at 0 dBm into 100 kOhm. At ss_cold the macro settled at 1.84 V with about 125 uA from the rectifier (CI run of adb2838), so the clamp current row holds a larger figure than the rectifier can deliver there.
-- **CM size.** The plan's Match section gives CM as 7.5 x 7.5 um. The drawn match raised the node capacitance by about 11%, and CM is 6 x 6 um after the retune on the macro's flat extraction that the plan's Layout section asks for.
+- **CM size.** The plan's Match section gives CM as 7.5 x 7.5 um. The drawn match raised the node capacitance by about 11%, and CM was 6 x 6 um after the retune on the macro's flat extraction that the plan's Layout section asks for. With the off modulator in the node it is 5.4 x 5.4 um.
 - **Two analog configurations.** The drawn leaves share signoff/wendra_leaves.toml and the top cell has signoff/wendra_macro.toml. A listed parent takes every bench that instantiates it, so with the top cell in the leaves' configuration the match's row would read the whole macro's extraction instead of the match's.
+- **Modulator coupling.** The plan starts CMOD near 125 fF each. CMOD is 9 x 9 um (about 0.18 pF), because the off switch and RMB's ends take more of the reflect state's capacitance than the start assumed, and abs(dGamma) at ff_hot needs it (Backscatter modulator, above). The reflect state therefore keeps 10 to 76% of the pin power over the corners and pairings, where the plan expected 51 to 83%.
+- **Power-good output.** The plan's comparator holds PG low below 0.75 V of VOUT through its output stage alone. That stage has no drive below about 0.45 V, so two MIMs (PGB to VOUT, PG to VSS) now hold PG low there.
