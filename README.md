@@ -1,17 +1,18 @@
 # WENDRA
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, and on chip a MIM shunt beside an antiparallel pair of native NMOS capacitors whose spread runs against the MIM's), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, and a power-good monitor tells the load when the rail is usable. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. Every block is drawn by a short Magic script in layout/, and the top cell (layout/wendra.tcl) places the six leaves into a hard macro of 159.5 x 110.84 um with its pins on the edges, from which `make layout` also writes a LEF abstract. Benches of the whole macro simulate the macro's flat capacitance extraction, with the top cell's wiring, and the block benches simulate the leaves' own extractions. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna feeds an L-C match (an outside coil of Q 30 in series, and on chip a MIM shunt beside an antiparallel pair of native NMOS capacitors whose spread runs against the MIM's), a one-stage self-biased cross-coupled rectifier charges the storage capacitor, a shunt limiter keeps the rail below 1.95 V, a power-good monitor tells the load when the rail is usable, and a backscatter modulator, switched by the pin MOD, detunes the match so that the wave reflected into the antenna carries an uplink while the macro keeps harvesting. The rectifier's PMOS gates are AC-coupled from the opposite RF node and DC-biased from VOUT through 128 kOhm, so their reverse gate drive is half the swing rather than half the swing plus half the output. Every block is drawn by a short Magic script in layout/, and the top cell (layout/wendra.tcl) places the seven leaves into a hard macro of 159.5 x 152.24 um with its pins on the edges, from which `make layout` also writes a LEF abstract. Benches of the whole macro simulate the macro's flat capacitance extraction, with the top cell's wiring, and the block benches simulate the leaves' own extractions. A Python model gives PCE, VOUT and ripple over power and load from block runs of the core, the limiter and the monitor at each corner, and its full sweep is in doc/sweep. The engineering datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ![WENDRA layout](doc/wendra_layout.png)
 
-The RF pins enter on the south edge into the match and, above it on the same axis, the rectifier core. The limiter's two halves run in a row above the core, and the divider and the comparator sit on top. Coordinates are from the macro's lower-left corner, as in the LEF.
+The RF pins enter on the south edge into the backscatter modulator, then the match and, above it on the same axis, the rectifier core. The limiter's two halves run in a row above the core, and the divider and the comparator sit on top. Coordinates are from the macro's lower-left corner, as in the LEF.
 
 | Pin | Edge | Layer | Position (um) |
 |---|---|---|---|
 | RFP | south | met4 | x = 74.75, 0.4 wide |
 | RFN | south | met4 | x = 84.75, 0.4 wide |
-| VSS | west | met1 | y = 16.64 to 74.64, 2.5 wide |
-| VOUT | east | met1 | y = 47.64 to 91.64, 2.5 wide |
+| VSS | west | met1 | y = 20.0 to 114.54, 2.5 wide |
+| VOUT | east | met1 | y = 23.02 to 131.54, 2.5 wide |
+| MOD | north | met2 | x = 115.15, 0.3 wide |
 | VREF | north | met2 | x = 116.15, 0.3 wide |
 | PG | north | met2 | x = 117.15, 0.3 wide |
 
@@ -26,6 +27,7 @@ The RF pins enter on the south edge into the match and, above it on the same axi
                                                    +---------------+  +-- wendra_pgdiv --TAP--+
                                                                               ^ PGB           |
                                                              VREF o---- wendra_pgcomp --------+--o PG
+  RFP, RFN --- wendra_mod: CMOD1/CMOD2 to XMS, channel from MODB via RMB1/RMB2 --- MOD (driver from VOUT)
 ```
 
 ## Results
@@ -126,15 +128,18 @@ Two commands, from the project's root:
 | `make bench` | runs the function bench (whole macro, -10 dBm into 50 kOhm on 100 pF) at typical and prints its figures |
 | `make test` | runs the pytest cases, then `signoff run` whole on each configuration in signoff/, the four side by side |
 
-Both make their own Python venv in build/venv (numpy, scipy, scikit-rf, pytest, and matplotlib for the plots) on first use, and both build the layout first (`make layout`, batch Magic with the kit's device generators: the six leaves, then the macro's top cell and its LEF, all in build/layout). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
+Both make their own Python venv in build/venv (numpy, scipy, scikit-rf, pytest, and matplotlib for the plots) on first use, and both build the layout first (`make layout`, batch Magic with the kit's device generators: the seven leaves, then the macro's top cell and its LEF, all in build/layout). `bash .ci/run` installs the system tools that are missing (make, ngspice, python3-venv, magic, netgen, klayout) and runs `make test`.
 
-Three longer targets are not part of CI, and their results are committed:
+Four longer targets are not part of CI, and their results are committed:
 
 | Command | What it does |
 |---|---|
 | `make sweep` | runs the model's block simulations at tt, ss_cold and ff_hot, then the model from -25 to +5 dBm into 30 to 300 kOhm, and writes doc/sweep (about 7 minutes on three cores) |
 | `make directions` | (about 12 minutes on seven cores) sweeps the pce points up from 0 V and down from the clamp level at 0 dBm into 50 kOhm, at the three locked corners and the four cap pairings side by side, and writes both directions, their largest difference, the commit, the date and the wall time to doc/directions |
-| `make curves` | runs the pce bench at 50 and 100 kOhm and the start-up bench at the three corners, and draws the datasheet's curves into doc/datasheet from them and from `make sweep`'s block runs (about 13 minutes on nine cores, with nine runs side by side) |
+| `make curves` | runs the pce bench as a 1 dB sweep at 50 and 100 kOhm and the start-up bench at the three corners, and draws the datasheet's curves into doc/datasheet from them and from `make sweep`'s block runs, with the highest power at which every device stays within 1.95 V (about 13 minutes on nine cores, with nine runs side by side) |
+| `make harvest` | runs the match, the core and the off modulator every 2 dB from -20 to -10 dBm at the three locked corners and writes the off modulator's share of the pin power and its switch's VGS at the trough to doc/harvest (about 2 minutes on three cores) |
+
+`make ledger` prints the CPU seconds of each bench and configuration from the run folders that `make test` leaves in build/signoff.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints its verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make test` accepts it. SIGNOFF FAIL or ERROR fails `make test`.
 
@@ -143,9 +148,9 @@ The project needs `signoff`, the sign-off tool installed on this machine, and th
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and wendra.spice, the macro |
-| layout/ | one Magic Tcl script per drawn leaf (wendra_match, wendra_rect, wendra_limiter_sense, wendra_limiter_clamp, wendra_pgdiv, wendra_pgcomp), the top cell wendra.tcl, which also writes the LEF, devices.tcl with the drawing procedures that they share, and plot.py, the generator of doc/wendra_layout.png and doc/wendra_rect_layout.png |
+| layout/ | one Magic Tcl script per drawn leaf (wendra_match, wendra_rect, wendra_limiter_sense, wendra_limiter_clamp, wendra_pgdiv, wendra_pgcomp, wendra_mod), the top cell wendra.tcl, which also writes the LEF, devices.tcl with the drawing procedures that they share, and plot.py, the generator of doc/wendra_layout.png and doc/wendra_rect_layout.png |
 | benches/ | ngspice testbenches, one per figure, the model's block decks (model_*.spice), and board.spice (antenna, coil, pads, storage and load) |
-| wendra/ | the measurements that turn simulator output into figures, the model (model.py), its block runs (extract.py), its bench (model_bench.py) and its sweep (sweep.py) |
+| wendra/ | the measurements that turn simulator output into figures, the model (model.py), its block runs (extract.py), its bench (model_bench.py), its sweep (sweep.py) and the CPU ledger (ledger.py) |
 | tests/ | pytest cases; tests/cases holds the inputs that the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (wendra with the locked rows, crossings with the pairings, wendra_leaves with the drawn leaves and wendra_macro with the top cell), the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the layout plot, the model's sweep (doc/sweep) and the datasheet's curves (doc/datasheet, from doc/curves.py) |
+| doc/ | datasheet, design review, design notes, the layout plot, the model's sweep (doc/sweep), the harvest state of the modulator (doc/harvest) and the datasheet's curves (doc/datasheet, from doc/curves.py) |

@@ -15,6 +15,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
                                                    +---------------+  +-- wendra_pgdiv --TAP--+
                                                                               ^ PGB           |
                                                              VREF o---- wendra_pgcomp --------+--o PG
+  RFP, RFN --- wendra_mod: CMOD1/CMOD2 to XMS, channel from MODB via RMB1/RMB2 --- MOD (driver from VOUT)
 ```
 
 ## Ports
@@ -22,14 +23,15 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 | Port | Direction | Function | Edge | Layer |
 |---|---|---|---|---|
 | RFP, RFN | analog in | balanced RF input, each pin through half of the outside coil to the antenna | south, at x = 74.75 and 84.75 um | met4, 0.4 um |
-| VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load | east, y = 47.64 to 91.64 um | met1, 2.5 um |
+| VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load | east, y = 23.02 to 131.54 um | met1, 2.5 um |
 | VREF | analog in | 0.45 V reference of the power-good monitor, from the chip | north, at x = 116.15 um | met2, 0.3 um |
-| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT | north, at x = 117.15 um | met2, 0.3 um |
-| VSS | ground | ground of every block | west, y = 16.64 to 74.64 um | met1, 2.5 um |
+| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT, valid (under a tenth of VOUT while low) once VOUT passes 0.19 V | north, at x = 117.15 um | met2, 0.3 um |
+| MOD | digital in | backscatter: high reflects, low (or open) harvests; logic levels of VOUT | north, at x = 115.15 um | met2, 0.3 um |
+| VSS | ground | ground of every block | west, y = 20.0 to 114.54 um | met1, 2.5 um |
 
 Positions are from the macro's lower-left corner, as in the LEF. The RF pins are the ends of two m4 straps on one axis through the match into the core. Route RFP and RFN to them as a short symmetric pair, because the match is a resonance with a loaded Q near 20, and any capacitance added at the pins detunes it.
 
-The match is not trimmed, so the macro has no trim ports and no code is found at test. The node capacitance is a fixed MIM of 6 x 6 um and a pair of nfet_03v3_nvt of 60/0.5, whose oxide spread runs against the MIM's at the locked corners.
+The match is not trimmed, so the macro has no trim ports and no code is found at test. The node capacitance is a fixed MIM of 5.4 x 5.4 um, the off modulator and a pair of nfet_03v3_nvt of 60/0.5, whose oxide spread runs against the MIM's at the locked corners.
 
 ## Operating conditions
 
@@ -104,7 +106,7 @@ The match efficiency against trim code is not given, because the match is not tr
 
 ## Layout
 
-The macro is 159.5 x 110.84 um. The RF pins enter on the south edge into the match and, on the same axis above it, the rectifier core, so that RFP and RFN see mirrored wiring. The limiter's halves run in a row above the core, with the VOUT rail that carries the clamp current to the east strap, and the divider and the comparator sit on top, with VREF and PG on the north edge. The macro's GDS and LEF come from `make layout` (build/layout/wendra.gds and wendra.lef). Every leaf and the top cell pass DRC in the kit's KLayout deck and in Magic, and LVS in netgen. On the flat extraction RFP carries 20.36 fF to VSS and RFN 22.14 fF; the 1.78 fF between them is the bottom plate of CM, which lies on RFN, and the top cell's straps add about 1.05 fF to each pin alike.
+The macro is 159.5 x 152.24 um. The RF pins enter on the south edge into the backscatter modulator, whose coupling MIMs and bias resistors are mirrored about the RF axis with the switch on it, then into the match and, on the same axis above it, the rectifier core, so that RFP and RFN see mirrored wiring. The limiter's halves run in a row above the core, with the VOUT rail that carries the clamp current to the east strap, and the divider and the comparator sit on top, with MOD, VREF and PG on the north edge. The macro's GDS and LEF come from `make layout` (build/layout/wendra.gds and wendra.lef). Every leaf and the top cell pass DRC in the kit's KLayout deck and in Magic, and LVS in netgen. On the flat extraction RFP carries 20.36 fF to VSS and RFN 22.14 fF; the 1.78 fF between them is the bottom plate of CM, which lies on RFN, and the top cell's straps add about 1.05 fF to each pin alike.
 
 ![macro layout](wendra_layout.png)
 
@@ -114,9 +116,10 @@ The rectifier core, drawn with both halves interdigitated about the RF axis:
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| wendra | 159.5 x 110.84 | 17,679 |
-| wendra_match | 23.71 x 15.83 | 375 |
-| wendra_rect | 57.34 x 28.12 | 1,612 |
+| wendra | 159.5 x 152.24 | 24,282 |
+| wendra_mod | 33.0 x 39.5 | 1,304 |
+| wendra_match | 24.0 x 15.04 | 361 |
+| wendra_rect | 57.33 x 28.13 | 1,612 |
 | wendra_limiter_sense | 142.5 x 24.0 | 3,420 |
 | wendra_limiter_clamp | 11.0 x 24.0 | 264 |
 | wendra_pgdiv | 34.4 x 38.2 | 1,314 |
