@@ -51,44 +51,60 @@ Available power is the source's available power. PCE is the load's power over th
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors on the macro's flat extraction ("macro"), or from transistors on the extraction of the leaves that the bench instantiates ("leaves"). Figures of the whole macro, the blocks and the model are from the CI run of commit 50391e0 (2026-12-25), the run that the README's results table names. The 100 kOhm figures and the curves are from `make curves` at commit 7bdebe9 (datasheet/runs.md).
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors on the macro's flat extraction ("macro"), or from transistors on the extraction of the leaves that the bench instantiates ("leaves"). Every figure is with MOD low, but those of the modulator. Figures of the whole macro, the blocks and the model are from the CI run that the README's results table names ({RUN}). The 100 kOhm figures and the curves are from `make curves` (datasheet/runs.md).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -11.70 | -11.06 | dBm | macro |
-| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.105 | 1.218 | | V | macro |
-| PCE | -10 dBm, 50 kOhm | 41.6 | 52.8 | 57.7 | % | macro |
-| Match efficiency | -10 dBm, 50 kOhm | 54.9 | 56.0 | 58.5 | % | macro |
-| Peak PCE | 50 kOhm | 59.9 | 64.6 | 64.6 | % | macro |
-| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 64.3 | | 64.9 | % | macro |
-| Peak PCE | 100 kOhm (`make curves`) | 55.2 | 60.1 | 60.1 | % | macro |
-| Available power of peak PCE | 50 kOhm | -17 | -15 | -15 | dBm | macro |
-| Available power of peak PCE | 100 kOhm (`make curves`) | -18 | -17 | -16 | dBm | macro |
-| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.71 | 6.54 | 13.0 | | model |
-| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.14 | 0.72 | 1.45 | points | model and macro |
-| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.31 | 0.39 | 0.54 | mV | model |
-| Ripple on VOUT | as above | 0.41 | 0.44 | 0.58 | mV | macro |
-| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.681 | 1.741 | 1.789 | V | macro |
-| Highest VOUT | 0 dBm, 100 kOhm, 20 pF, from zero | 1.681 | 1.741 | 1.789 | V | macro |
-| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.555 | 0.578 | 0.578 | us | macro |
+| Sensitivity | available power for VOUT = 1 V, 50 kOhm | | -11.65 | -11.01 | dBm | macro |
+| Output voltage | -10 dBm, 50 kOhm, 100 pF | 1.095 | 1.199 | | V | macro |
+| PCE | -10 dBm, 50 kOhm | 39.8 | 49.9 | 54.0 | % | macro |
+| Match efficiency | -10 dBm, 50 kOhm | 55.8 | 57.5 | 60.0 | % | macro |
+| Peak PCE | 50 kOhm | 57.3 | 61.8 | 61.9 | % | macro |
+| Peak PCE, mismatch | 50 kOhm, tt, 8 seeds | 61.5 | | 62.0 | % | macro |
+| Available power of peak PCE | 50 kOhm | -17 | -16 | -15 | dBm | macro |
+| Dynamic range | PCE at least 0.8 of peak, 50 kOhm, limiter disconnected | 4.65 | 6.21 | 13.1 | | model |
+| Model against transistors | PCE at -10 dBm, 50 kOhm | 0.49 | 0.93 | 1.67 | points | model and macro |
+| Ripple on VOUT | -10 dBm, 50 kOhm, 100 pF, peak to peak | 0.30 | 0.39 | 0.54 | mV | model |
+| Ripple on VOUT | as above | 0.40 | 0.43 | 0.56 | mV | macro |
+| Highest VOUT | 0 dBm, 100 kOhm, 100 pF, from zero | 1.676 | 1.737 | 1.786 | V | macro |
+| Highest VOUT | 0 dBm, 100 kOhm, 20 pF, from zero | 1.676 | 1.737 | 1.786 | V | macro |
+| Start-up | PG high from zero, -10 dBm, 50 kOhm, 20 pF | 0.571 | 0.595 | 0.595 | us | macro |
+| PG while low at start-up | PG over VOUT, VOUT from 0.5 to 0.85 V | | 0.044 | 0.044 | | macro |
+| PG valid from | VOUT above which PG stays under a tenth of VOUT at start-up | | 0.154 | 0.189 | V | macro |
 | Idle current | limiter and monitor at 1.2 V, no RF | | 0.797 | | uA | leaves |
 | Limiter knee | VOUT where the limiter takes 0.9 uA | 1.260 | 1.370 | 1.451 | V | leaves |
 | Limiter current | VOUT = 1.95 V | 908 | 1133 | 1288 | uA | leaves |
-| PG rising threshold | | 0.8989 | 0.9007 | 0.9030 | V | leaves |
-| PG rising threshold, mismatch | tt, 8 seeds | 0.8923 | | 0.9128 | V | leaves |
-| PG hysteresis | | 0.1022 | 0.1043 | 0.1080 | V | leaves |
+| PG rising threshold | | 0.8984 | 0.9001 | 0.9025 | V | leaves |
+| PG rising threshold, mismatch | tt, 8 seeds | 0.8913 | | 0.9118 | V | leaves |
+| PG hysteresis | | 0.1018 | 0.1037 | 0.1077 | V | leaves |
 | Limiter loop phase margin | clamping, 20 and 100 pF | 89.5 | | 94.6 | deg | leaves |
-| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 13.3 | | 23.6 | ns | macro |
+| Load step settling | 100 to 50 kOhm and back while clamping at 0 dBm, 20 pF, to 1 mV | 14.1 | | 25.5 | ns | macro |
 
-The sensitivity row of the specification is met at every corner with 1.06 dB to spare at ff_hot, and at the cap-corner pairings with 0.53 dB at ss, 0 C, cap low, where the output at -10 dBm reads 1.108 V (1.096 V at ff, 70 C, cap high). The dynamic range meets its limit of 4 at ff_hot with 0.705 to spare.
+The sensitivity row of the specification is met at every corner with 1.01 dB to spare at ff_hot, and at the cap-corner pairings with 0.72 dB at ss, 0 C, cap low, where the output at -10 dBm reads 1.136 V (1.074 V at ff, 70 C, cap high). The dynamic range meets its limit of 4 at ff_hot with 0.65 to spare. At fs, 70 C, resistors and caps low and at fs, 0 C, resistors and caps high it reads 3.48 and 3.39, under the limit (Known limitations).
 
-At the cap pairings of the same run the model agrees with the transistors at -10 dBm into 50 kOhm within 1.36 points at ss, 0 C, low resistance, cap low and 1.21 points at ff, 70 C, resistors and caps high, and its dynamic range there is 8.51 and 4.61. The model's operating point lies 34 and 9 mV from the settled VOUT of a transistor start from zero on 20 pF at the same two corners.
+At the cap pairings of the same run the model agrees with the transistors at -10 dBm into 50 kOhm within 1.32 points at ss, 0 C, low resistance, cap low and 1.27 points at ff, 70 C, resistors and caps high, and its dynamic range there is 8.93 and 4.45.
 
-Swept upwards from 0 V and downwards from the clamp level (`make directions` at commit 7bdebe9, doc/directions), VOUT of the two directions agrees within 4.13 mV from -18 to 0 dBm at the three locked corners and the four cap pairings, so no second state of the match showed at these points. At -20 dBm the directions differ by 3.83 to 12.52 mV, because 600 cycles on 100 pF are short of the 5 us time constant of the load and both are still moving towards each other. The 12.52 mV at ff, 70 C, cap high is over the 10 mV that the match is held to, and it stands in signoff/pending.
+Swept upwards from 0 V and downwards from the clamp level (`make directions` at commit 7bdebe9, doc/directions, on the macro before the modulator), VOUT of the two directions agrees within 4.13 mV from -18 to 0 dBm at the three locked corners and the four cap pairings, so no second state of the match showed at these points. At -20 dBm the directions differ by 3.83 to 12.52 mV, because 600 cycles on 100 pF are short of the 5 us time constant of the load and both are still moving towards each other. The 12.52 mV at ff, 70 C, cap high is over the 10 mV that the match is held to, and it stands in signoff/pending. `make directions` was not run again with the modulator.
+
+## Backscatter modulator
+
+MOD high closes the switch XMS, which puts CMOD1 and CMOD2 (9 x 9 um each) in series across the RF pins, and the match detunes so that the wave reflected into the antenna changes. MOD low holds XMS off with its channel biased at VOUT, and a weak keeper holds an open MOD low. The driver works from VOUT, so MOD takes logic levels of VOUT. The chip is expected to drive MOD low while PG is low. Figures at -10 dBm into 50 kOhm on 100 pF, 0.5 us in each state from the settled level (modulator bench, leaves):
+
+| Corner | abs(dGamma) | abs(Gamma) harvesting | abs(Gamma) reflecting | Capacitance step (fF) | Pin power harvesting (uW) | Pin power reflecting (uW) | Off modulator's share (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.667 | 0.223 | 0.744 | 72.0 | 57.12 | 14.92 | 3.42 |
+| ss_cold | 0.626 | 0.174 | 0.767 | 82.3 | 55.33 | 16.59 | 3.53 |
+| ff_hot | 0.580 | 0.278 | 0.674 | 62.0 | 59.56 | 24.66 | 3.03 |
+| ss, 0 C, cap low | 0.687 | 0.439 | 0.531 | 61.6 | 48.39 | 36.77 | 4.23 |
+| ff, 70 C, cap high | 0.548 | 0.312 | 0.860 | 82.1 | 55.56 | 5.54 | 2.62 |
+| tt, cap high | 0.608 | 0.215 | 0.812 | 82.6 | 55.91 | 11.16 | 3.19 |
+| tt, cap low | 0.668 | 0.346 | 0.606 | 62.0 | 53.97 | 29.09 | 3.79 |
+
+The off modulator's share of the pin power rises towards the bottom of the range, to 8.1% at tt, 10.8% at ss_cold and 5.8% at ff_hot at -20 dBm, where the rail is 0.13 to 0.31 V and the switch's channel dips below its gate (`make harvest`, doc/harvest). It is included in every figure above, the dynamic range among them. XMS (nfet_g5v0d10v5, rated 5.5 V gate to source) sees at most 2.94 V at 0 dBm into 100 kOhm (clamp bench, ss_cold).
 
 ## Curves
 
-The curves name their runs in datasheet/runs.md: `make curves` at commit 7bdebe9 (2026-12-25) on the drawn macro, whose tree held the uncommitted records of `make directions` (hence `-dirty` there), and the model from `make sweep`'s block runs at 8ae4605, the same design. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines (the 100 kOhm sweeps start at -24 dBm, where their peak lies below the -18 dBm of the 50 kOhm sweeps):
+The curves name their runs in datasheet/runs.md: `make curves` at commit f7fa83d on the drawn macro with the modulator, whose tree held uncommitted edits of this datasheet and the pending list (hence `-dirty` there), and the model from `make sweep`'s block runs of the same commit. PCE and VOUT against available power at 50 and 100 kOhm, transistors as points and the model as lines over the span of each load's points (the 100 kOhm sweeps start at -24 dBm, where their peak lies below the -18 dBm of the 50 kOhm sweeps):
 
 ![PCE and VOUT](datasheet/pce.png)
 
@@ -106,7 +122,7 @@ The match efficiency against trim code is not given, because the match is not tr
 
 ## Layout
 
-The macro is 159.5 x 152.24 um. The RF pins enter on the south edge into the backscatter modulator, whose coupling MIMs and bias resistors are mirrored about the RF axis with the switch on it, then into the match and, on the same axis above it, the rectifier core, so that RFP and RFN see mirrored wiring. The limiter's halves run in a row above the core, with the VOUT rail that carries the clamp current to the east strap, and the divider and the comparator sit on top, with MOD, VREF and PG on the north edge. The macro's GDS and LEF come from `make layout` (build/layout/wendra.gds and wendra.lef). Every leaf and the top cell pass DRC in the kit's KLayout deck and in Magic, and LVS in netgen. On the flat extraction RFP carries 20.36 fF to VSS and RFN 22.14 fF; the 1.78 fF between them is the bottom plate of CM, which lies on RFN, and the top cell's straps add about 1.05 fF to each pin alike.
+The macro is 159.5 x 152.24 um. The RF pins enter on the south edge into the backscatter modulator, whose coupling MIMs and bias resistors are mirrored about the RF axis with the switch on it, then into the match and, on the same axis above it, the rectifier core, so that RFP and RFN see mirrored wiring. The limiter's halves run in a row above the core, with the VOUT rail that carries the clamp current to the east strap, and the divider and the comparator sit on top, with MOD, VREF and PG on the north edge. The macro's GDS and LEF come from `make layout` (build/layout/wendra.gds and wendra.lef). Every leaf and the top cell pass DRC in the kit's KLayout deck and in Magic, and LVS in netgen.
 
 ![macro layout](wendra_layout.png)
 
@@ -127,14 +143,14 @@ The rectifier core, drawn with both halves interdigitated about the RF axis:
 
 ## Absolute maximum ratings
 
-The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (rated_pav_dbm of the pce bench, interpolated between its 2 dB steps). Both rows are from `make curves` at commit 7bdebe9; the 50 kOhm row equals the pce bench of the CI run that the electrical characteristics come from.
+The PMOS of the rectifier see the largest gate-to-drain voltage. The native pair of the match sees the differential swing, the gate-to-drain voltage of the NMOS, on its 3.3 V oxide. The table gives the highest available power at which every device of the rectifier and the limiter stays within 1.95 V (from the pce sweeps of `make curves` at commit f7fa83d, interpolated between their 1 dB steps, datasheet/runs.md).
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 50 kOhm | -10.50 dBm | -10.70 dBm | -9.65 dBm |
-| 100 kOhm | -11.50 dBm | -11.82 dBm | -10.53 dBm |
+| 50 kOhm | -10.36 dBm | -10.49 dBm | -9.52 dBm |
+| 100 kOhm | -11.38 dBm | -11.61 dBm | -10.41 dBm |
 
-Into 50 kOhm these ratings lie only 1.0 to 1.4 dB above the sensitivity of each corner, and at tt and ss_cold below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.14 V at 0 dBm into 100 kOhm at ss_cold, clamp bench). The NMOS (and with them the pair's oxide, rated for 3.3 V) reach 2.13 to 2.24 V gate to drain at 0 dBm into 50 kOhm (pce bench), and the limiter's clamp stays within 1.95 V up to 0 dBm, the top of the pce bench.
+Into 50 kOhm these ratings lie only 1.3 to 1.5 dB above the sensitivity of each corner, and at tt and ss_cold below -10 dBm, so the rectifier's PMOS pass 1.95 V gate to drain in normal use (up to 3.13 V at 0 dBm into 100 kOhm at ss_cold, clamp bench). The NMOS (and with them the pair's oxide, rated for 3.3 V) reach 2.12 to 2.23 V gate to drain at 0 dBm into 100 kOhm (clamp bench), and the limiter's clamp stays within 1.95 V. The modulator's switch XMS has a 5 V oxide and sees at most 2.94 V.
 
 ## Known limitations
 
@@ -143,3 +159,5 @@ Into 50 kOhm these ratings lie only 1.0 to 1.4 dB above the sensitivity of each 
 - With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
 - A VREF lost while PG is high is seen slowly: PG drops about 0.1 ms after VREF falls to 0 at tt and ss_cold, and 3.5 us at ff_hot (a scratch deck with VREF stepped from 0.45 V to 0 at VOUT = 1.2 V). No row covers this case.
 - The limiter and the monitor take 1.535 uA at 1.0 V at sf, 70 C, low resistance, and 1.458 uA at ff, 70 C (idle bench on the drawn leaves), against the 1.5 uA that the specification allows at 1.2 V at tt.
+- The model's dynamic range at 50 kOhm is 3.48 at fs, 70 C, resistors and caps low and 3.39 at fs, 0 C, resistors and caps high, under the specification's 4. A fast PMOS behind a slow NMOS conducts backwards at the top of the band, and the match gains efficiency across it.
+- The reflect state keeps only 10 to 41% of the harvest state's pin power at ff_hot and at the cap-high pairings, because the capacitance step that holds abs(dGamma) at 0.5 at ff, 70 C, cap high detunes the match far at the corners where the node is already high. A long frame there can pull VOUT towards PG's falling threshold. The frame figure comes with the uplink encoder.

@@ -6,9 +6,9 @@ We solve the macro model at every locked corner from -25 to +5 dBm in 0.5 dB ste
 
 | Item | Value |
 |---|---|
-| Commit | 792d037, clean tree |
-| Date | 2026-12-25 02:01 UTC |
-| Wall time of make sweep | 436 s for the block runs and the model (model alone 11 s) |
+| Commit | f7fa83d, with uncommitted changes to doc/datasheet.md, signoff/pending |
+| Date | 2026-12-25 08:51 UTC |
+| Wall time of make sweep | 717 s for the block runs and the model (model alone 12 s) |
 | Points | 915 |
 | Failed points | 14 |
 
