@@ -118,6 +118,7 @@ The modulator (wendra_mod) hangs CMOD1 and CMOD2 (9 x 9 um) from the RF pins ont
 - **The model missed its agreement row at tt by 0.3 points while the modulator was only in the macro** (4.298 points with CM at 5.4 um). Its block runs held the node without the off modulator. The core deck of the model now runs wendra_mod beside the core in its harvest state.
 - **The reflect state keeps little power where the node is already high.** At -10 dBm it keeps 26% of the harvest state's pin power at tt, 41% at ff_hot and 10% at ff, 70 C, cap high, and VOUT falls from 1.095 to 0.93 V within the 0.5 us reflect half of the bench there. The planned 51 to 83% assumed a depth of exactly 0.5, and the cap spread forces a larger capacitance step to hold 0.5 at its worst pairing (0.548 at ff, 70 C, cap high). The lowest VOUT over a whole FM0 frame is judged by the uplink row, which comes with the encoder.
 - **The switch starts to conduct at the bottom of the range.** At -20 dBm the rail is only 0.13 to 0.31 V and the channel's trough falls below VSS, so XMS's gate sits 0.15 V (tt), 0.30 V (ss_cold) and 0.006 V (ff_hot) above it, and the off modulator takes 8.1, 10.8 and 5.8% of the pin power (`make harvest`, doc/harvest). From -18 dBm up the trough holds VGS at -0.08 V or lower, and at -10 dBm the share is 3.0 to 3.5%.
+- **The switch nodes are not balanced in the drawn leaf.** SWP carries 5.08 fF to VSS and SWN 7.61 fF in the leaf's extraction. The difference is under 1% of the node and is in every figure above. Its cause was not traced, and it was not mended.
 
 ## Model
 
