@@ -97,6 +97,7 @@ Failures met while designing, each with its cause and fix.
 - **Concurrent `signoff sim` runs of one bench collide** on their output folder. Runs at other corners go one after another, or with `--out`.
 - **The flat extraction made every RF transient of the whole macro about 40% slower** (the function bench at tt took 42 s against 30 s on the schematic leaves and the drawn core, ngspice alone on one core, 2026-12-25). Magic extracts a device per finger, so the native pair runs as 24 instances instead of 2 and the clamp as 10 instead of 1, and the extraction adds 134 capacitors. Merging the native fingers in a copy of the netlist gave 37 s, and dropping the capacitors as well 32.6 s. The configuration wendra took 1,717 s alone (`signoff run` at 3b8c792), 1,110 s of it rows and 606 s the planted faults, of which about 600 s was the gate-coupling fault rerunning the model bench at three corners. That fault is now caught by the function row (0.23 to 0.50 V against the 1 V limit), and the four configurations run side by side in `make signoff`, so CI took 1,735 s (CI run of 8ae4605) and 1,569 s at 188dd51.
 - **CI had no room for the modes.** The CI run of 4e6477d took 29.6 minutes with about 11,400 CPU-s of simulation, and the ratio and model runs were its longest. The pce bench now climbs in 1 dB steps from -16 dBm, running the missing neighbour of the best level so far, and stops once the best has a written point 1 dB below and above it (3 to 4 points instead of 12). The ratio bench climbs the same way to the peer's peak, runs the whole-dBm levels around 6 dB above the peer's vertex, and climbs to the own rectifier's peak (6 levels instead of 21). The sense bench brackets from -11 dBm up or down instead of from -15 dBm, and halves the same whole-dBm bracket four times. On the design before the modulator every figure came out as the sweep's: peak PCE 64.6041, 59.8676 and 64.6134% at tt, ss_cold and ff_hot (0.0000 points apart), the 8 mismatch samples 64.31 to 64.94%, pce_ratio 1.831742 against 1.831751 at 50 kOhm and 2.063835 against 2.064499 at 100 kOhm (the largest PCE difference 0.012 points), and sense within 0.05 mdB at the locked corners and ss, 0 C, cap low (`signoff sim` of each deck before and after, 2026-12-25). The CPU per run fell by 63 to 75% for pce and ratio and by 35% for sense. The device stress and the highest power with every device within 1.95 V need the whole sweep, which `make curves` runs (`--at sweep=1`).
+- **Seven model runs started together ran out of signoff's 30 minutes** (`bash .ci/run` in a fresh clone of 4505c4d, 2026-12-25). With the crossings' two cap-pairing model rows moved to the top of their file, all seven model runs of make test started in the first seconds beside the pce, ratio and sense runs of four configurations side by side, each got about half a core, and every one of them was stopped at 30 minutes. In the run before, at f791cdb, the pairings' model runs started ten minutes in and every model run took 19 to 24 minutes. The rows are back in their earlier order, and the model bench has a 60 minute limit.
 
 ## Backscatter modulator
 
