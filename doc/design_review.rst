@@ -14,7 +14,7 @@ first runs at the locked corners were read the same way (row M1). The move of
 the node capacitance into an antiparallel MOS pair, in place of the trim, was
 reviewed by a reviewer with the specification and the changed plan, who
 simulated a copy with the lvt pair (rows N1 to N4). The native pair that was
-built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). The plan for drawing the whole macro was reviewed by a reviewer with the specification, the plan's Layout section and the design as it stood, without simulation, and the plan was changed for each finding (rows L1 to L5). The landing of the drawn macro was read as a review with runs outside the configurations (rows D1 to D3), and a reviewer with the specification and the plan's new Modes, Backscatter modulator and Two-stage macro sections worked cases by hand for the lossy match, the switch, the logic and the CI time (rows B1 to B5, of which B3 and B4 belong to the encoder and WENDRA-2 and are kept with them). Each finding
+built came out of N4 and of the model's first run with the lvt pair (N5). The landing of the native pair, the model and the drawn core was read as a review with runs of the benches and the model at corners outside the project's configurations (rows X1 to X8). The plan for drawing the whole macro was reviewed by a reviewer with the specification, the plan's Layout section and the design as it stood, without simulation, and the plan was changed for each finding (rows L1 to L5). The landing of the drawn macro was read as a review with runs outside the configurations (rows D1 to D3), and a reviewer with the specification and the plan's new Modes, Backscatter modulator and Two-stage macro sections worked cases by hand for the lossy match, the switch, the logic and the CI time (rows B1 to B5, of which B3 and B4 belong to the encoder and WENDRA-2 and are kept with them). The datasheet's claims for the monitor and the limiter were then read against runs outside the configurations (row S1). Each finding
 that held is kept below with its fix and the bench, figure or test of this
 project that covers it. Rows marked "not built yet" stay in
 ``signoff/pending`` until the part that covers them lands.
@@ -544,3 +544,10 @@ project that covers it. Rows marked "not built yet" stay in
        configuration, and a ledger of CPU seconds for each bench from the
        run folders of a whole run.
      - The CI time and the ledger in the README
+   * - S1
+     - PG claimed valid from 0.19 V, released at 0.8 V on a fast fall, and
+       timely with VREF rising during start-up. The knee and hot-current
+       limitations named one corner or voltage.
+     - moderate
+     - Claims narrowed. Circuit unchanged.
+     - Datasheet, Known limitations

@@ -59,7 +59,7 @@ The benches that cost most, from the same ledger (`make ledger`, ngspice's own C
 
 Transistor figures are from ngspice with junction areas, on capacitance-only extractions. The Netlist column says what each row simulates. Benches of the whole macro (function, sense, pce, clamp, startup, step, and the model's comparison runs) instantiate wendra, with MOD held low, and simulate its flat extraction, which holds the top cell's wiring. The block benches (idle, pgood, loop, limiter, modulator, the model's block runs and the ratio bench) instantiate leaves and simulate the leaves' own extractions. The modulator bench runs the board, the match, the core and the modulator. The rows of wendra_leaves that run the function bench join the leaf extractions through the schematic of the top cell, since that configuration lists the leaves only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing, fs_cold_high being fs, 0 C, resistors and caps high), signoff/wendra_leaves.toml and signoff/wendra_macro.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-The rows are copied from the run's build/signoff/NAME/spec/table.md for the four configurations, with the Netlist column added. All five planted faults were caught: the long divider segment (in the schematic and the layout) by pg_hysteresis, the gate coupling capacitors on the same-side RF node by the function row, the modulator's bias resistors returned to MOD instead of MODB by the modulator row, the MP2 gate stub on the GP1 track by LVS of wendra_rect, and the VREF pin label on the PG strap by LVS of the macro.
+The rows are copied from the run's build/signoff/NAME/spec/table.md for the four configurations, with the Netlist column added. The descriptions of the two rows with VREF at 0 were narrowed after that run to say that they are judged from 0.6 V of VOUT. All five planted faults were caught: the long divider segment (in the schematic and the layout) by pg_hysteresis, the gate coupling capacitors on the same-side RF node by the function row, the modulator's bias resistors returned to MOD instead of MODB by the modulator row, the MP2 gate stub on the GP1 track by LVS of wendra_rect, and the VREF pin label on the PG strap by LVS of the macro.
 
 | Row | Limit | Worst | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The rows are copied from the run's build/signoff/NAME/spec/table.md for the four
 | PG over VOUT from zero at -10 dBm into 50 kOhm on 20 pF, largest while VOUT rises from 0.5 to 0.85 V | at most 0.1 | 0.04417 | ss_cold | 0.01111 to 0.04417 | met | macro, flat extraction |
 | PG stays low while VOUT sits at 0.85 V and VREF rises after it within 5 us (1 = held low) | at least 1 | 1 | tt | 1 | met | divider and comparator extractions |
 | PG stays high from its rise up to 1.95 V and back down to the falling threshold, slow ramp with VREF present (1 = held) | at least 1 | 1 | tt | 1 | met | divider and comparator extractions |
-| PG never rises over a slow ramp of VOUT to 1.95 V and back with VREF at 0 (1 = held low) | at least 1 | 1 | tt | 1 | met | divider and comparator extractions |
+| PG never rises over a slow ramp of VOUT to 1.95 V and back with VREF at 0 (1 = held low), judged from 0.6 V of VOUT | at least 1 | 1 | tt | 1 | met | divider and comparator extractions |
 | Settling of VOUT to 1 mV after a 100 to 50 kOhm load step while clamping at 0 dBm on 20 pF | at most 1000 ns | 25.51 ns | ff_hot | 14.52 to 25.51 ns | met | macro, flat extraction |
 | Settling of VOUT to 1 mV after the load steps back from 50 to 100 kOhm while clamping | at most 1000 ns | 23.07 ns | ff_hot | 14.11 to 23.07 ns | met | macro, flat extraction |
 | Limiter current at 1.0 V, above the VOUT of peak PCE, at most 5% of the 50 kOhm load current | at most 1 uA | 0.11887 uA | ff_hot | 0.11887 uA | met | limiter halves' extractions |
@@ -109,7 +109,7 @@ The rows are copied from the run's build/signoff/NAME/spec/table.md for the four
 | PG over VOUT from zero at -10 dBm into 50 kOhm on 20 pF, largest while VOUT rises from 0.5 to 0.85 V, cap corner against process | at most 0.1 | 0.05461 | ss_cold_clow | 0.01183 to 0.05461 | met | macro, flat extraction |
 | PG stays low while VREF rises late, fs, 0 C, low resistance | at least 1 | 1 | fs_cold_rlow | 1 | met | divider and comparator extractions |
 | PG held from its rise to 1.95 V and back, fs, 0 C, low resistance | at least 1 | 1 | fs_cold_rlow | 1 | met | divider and comparator extractions |
-| PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance | at least 1 | 1 | fs_hot_rlow | 1 | met | divider and comparator extractions |
+| PG never rises with VREF at 0 over a slow ramp, fs, 70 C, low resistance, judged from 0.6 V of VOUT | at least 1 | 1 | fs_hot_rlow | 1 | met | divider and comparator extractions |
 | Model PCE against transistors at -10 dBm into 50 kOhm, in PCE points, cap corner with process | at most 4 pts | 1.323 pts | ss_cold_clow | 1.274 to 1.323 pts | met | model from the leaves' extractions, against the macro's flat extraction |
 | Pmax/Pmin with PCE at least 0.8 of peak, 50 kOhm, limiter disconnected, model, cap corner with process | at least 4 | 4.452 | ff_hot_chigh | 4.452 to 8.932 | met | model, from the leaves' extractions |
 | Peak PCE at 50 kOhm of the drawn rectifier core alone, behind the board and a bench-side shunt capacitance | at least 40 % | 62.81 % | ss_cold | 62.81 to 69.04 % | met | wendra_rect extraction |
@@ -122,7 +122,7 @@ The rows are copied from the run's build/signoff/NAME/spec/table.md for the four
 | Change of the reflection coefficient at the antenna port between the two MOD states, -10 dBm into 50 kOhm, with the match, the core and the modulator drawn and extracted | at least 0.5 | 0.5799 | ff_hot | 0.5799 to 0.667 | met | leaves' extractions |
 | Output at -10 dBm into 50 kOhm on 100 pF, the whole macro drawn and extracted | at least 1 V | 1.095 V | ff_hot | 1.095 to 1.219 V | met | macro, flat extraction |
 
-Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints: the seven rows of the uplink encoder and the encoder itself, WENDRA-2, the model's dynamic range at the fs corners, the oxide overstress of the rectifier's PMOS and NMOS, the limiter's knee at ff_hot, the monitor's current at sf, 70 C, the monitor with VREF stuck part-way, the dynamic range at ff_hot, which meets its row of 4 but misses the project's aim of 5 (4.65), the pins test case, which the native pair's loss misses by 0.02% of PCE, and the two sweep directions at -20 dBm, which have not settled within the bench's 600 cycles. The match is not trimmed. Its node capacitance sits mostly in a native MOS pair instead (doc/design_notes.md). The project's aims hold with MOD low: sensitivity at -10.5 dBm or lower at every locked corner and pairing (worst -10.72 dBm at ss, 0 C, cap low) and function at 1.05 V or more at every pairing (worst 1.074 V at ff, 70 C, cap high).
+Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints: the seven rows of the uplink encoder and the encoder itself, WENDRA-2, the model's dynamic range at the fs corners, the oxide overstress of the rectifier's PMOS and NMOS, the limiter's knee, which lies below 1.8 V at every corner, the monitor's current at sf, 70 C, the monitor with VREF stuck part-way, the dynamic range at ff_hot, which meets its row of 4 but misses the project's aim of 5 (4.65), the pins test case, which the native pair's loss misses by 0.02% of PCE, and the two sweep directions at -20 dBm, which have not settled within the bench's 600 cycles. The match is not trimmed. Its node capacitance sits mostly in a native MOS pair instead (doc/design_notes.md). The project's aims hold with MOD low: sensitivity at -10.5 dBm or lower at every locked corner and pairing (worst -10.72 dBm at ss, 0 C, cap low) and function at 1.05 V or more at every pairing (worst 1.074 V at ff, 70 C, cap high).
 
 The off modulator costs about 3 points of peak PCE (61.80, 57.25 and 61.88% against 64.60, 59.87 and 64.61% before it, at tt, ss_cold and ff_hot), since it takes 3.0 to 3.5% of the pin power at -10 dBm and more at the low end. The ratio row moved to 2.002 and 2.307 because CM was retuned for the node with the modulator, which the ratio bench does not hold.
 

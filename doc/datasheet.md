@@ -1,6 +1,6 @@
 # WENDRA datasheet
 
-WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) and an antiparallel pair of native NMOS capacitors across the pins complete the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The macro is drawn in full (159.5 x 110.84 um, 17,679 um2) and delivered as a GDS and a LEF abstract, both built by `make layout`. Every figure of the whole macro below simulates the macro's flat capacitance extraction, and the block figures simulate the extraction of their leaves.
+WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wearable and implant sensors. A balanced 50 Ohm antenna drives the macro's two RF pins through an outside series coil. On chip, a MIM shunt (CM) and an antiparallel pair of native NMOS capacitors across the pins complete the L-C match, a one-stage self-biased cross-coupled rectifier charges the storage capacitor on VOUT, a shunt limiter keeps VOUT under 1.95 V, and a power-good monitor asserts PG once VOUT passes 0.9 V. The PMOS gates of the rectifier are AC-coupled from the opposite RF pin through 0.9 pF and DC-biased from VOUT through 128 kOhm, which keeps the reverse gate drive to half the RF swing. The macro is drawn in full (159.5 x 152.24 um, 24,282 um2) and delivered as a GDS and a LEF abstract, both built by `make layout`. Every figure of the whole macro below simulates the macro's flat capacitance extraction, and the block figures simulate the extraction of their leaves.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ WENDRA is a 433 MHz RF-to-DC converter hard macro on SKY130 for batteryless wear
 | RFP, RFN | analog in | balanced RF input, each pin through half of the outside coil to the antenna | south, at x = 74.75 and 84.75 um | met4, 0.4 um |
 | VOUT | supply out | rectified rail, 1.0 to 1.8 V in use; takes the storage capacitor and the load | east, y = 23.02 to 131.54 um | met1, 2.5 um |
 | VREF | analog in | 0.45 V reference of the power-good monitor, from the chip | north, at x = 116.15 um | met2, 0.3 um |
-| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V, swings to VOUT, valid (under a tenth of VOUT while low) once VOUT passes 0.19 V | north, at x = 117.15 um | met2, 0.3 um |
+| PG | digital out | power good, asserted at VOUT above 0.9 V and released below 0.8 V on a slow fall of VOUT (Known limitations), swings to VOUT, valid (under a tenth of VOUT while low) once VOUT passes 0.19 V in a start-up with the RF switched on at once, and only from a higher VOUT on a slow rise | north, at x = 117.15 um | met2, 0.3 um |
 | MOD | digital in | backscatter: high reflects, low (or open) harvests; logic levels of VOUT | north, at x = 115.15 um | met2, 0.3 um |
 | VSS | ground | ground of every block | west, y = 20.0 to 114.54 um | met1, 2.5 um |
 
@@ -45,7 +45,7 @@ The match is not trimmed, so the macro has no trim ports and no code is found at
 | Storage | 100 pF (20 pF for the start-up figure) |
 | Output rail | 1.0 to 1.8 V |
 | Temperature | 0 to 70 C |
-| VREF | 0.45 V, present before VOUT passes 0.85 V or rising within 5 us of it |
+| VREF | 0.45 V, present before VOUT starts to rise, or rising within 5 us while VOUT stays below the rising threshold |
 
 Available power is the source's available power. PCE is the load's power over the power into the two RF pins, so it leaves out the match loss, which the match efficiency (pin power over available power) gives apart.
 
@@ -155,9 +155,11 @@ Into 50 kOhm these ratings lie only 1.3 to 1.5 dB above the sensitivity of each 
 ## Known limitations
 
 - The PMOS gate-to-drain voltage exceeds the 1.8 V oxide's 1.95 V rating above the powers in the table above. It follows from coupling the full swing of the opposite pin onto each gate, which is what the self-biased rectifier does.
-- The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. At ff_hot the limiter takes 0.9 uA at 1.26 V, so the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load there without a few percent of its current going to the limiter.
-- With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT, and below 0.3 V of VOUT PG can float up to 0.16 V at ff_hot. PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
+- The limiter's knee moves from 1.45 V at ss_cold to 1.26 V at ff_hot. The limiter takes 0.9 uA at 1.26 to 1.45 V over the corners, so at every corner the top of the 1.0 to 1.8 V rail is not reached with a 100 kOhm load without more than a few percent of its current going to the limiter.
+- With VREF stuck part-way (0.3 V) PG asserts at 0.61 to 0.69 V of VOUT. On a slow rise of VOUT PG can stand above a tenth of VOUT below 0.6 V of VOUT, and with VREF at 0 it can follow VOUT there at fs, 70 C. Above 0.6 V of VOUT PG is held low only with VREF at 0, at 0.45 V, or rising within 5 us.
+- A VREF that reaches 0.45 V only while VOUT rises through a start-up leaves PG low at ss_cold until the slow arm sets it, a fraction of a millisecond, so the start-up figure fails there.
+- PG's release lags a fast fall of VOUT. When the RF is lost with 100 pF on 50 kOhm, PG is released well below 0.8 V at ss_cold, and with 20 pF of storage it can stay high until the RF returns.
 - A VREF lost while PG is high is seen slowly: PG drops about 0.1 ms after VREF falls to 0 at tt and ss_cold, and 3.5 us at ff_hot (a scratch deck with VREF stepped from 0.45 V to 0 at VOUT = 1.2 V). No row covers this case.
-- The limiter and the monitor take 1.535 uA at 1.0 V at sf, 70 C, low resistance, and 1.458 uA at ff, 70 C (idle bench on the drawn leaves), against the 1.5 uA that the specification allows at 1.2 V at tt.
+- The limiter and the monitor take 1.535 uA at 1.0 V at sf, 70 C, low resistance, and 1.458 uA at ff, 70 C (idle bench on the drawn leaves), against the 1.5 uA that the specification allows at 1.2 V at tt. At 1.2 V both are higher.
 - The model's dynamic range at 50 kOhm is 3.48 at fs, 70 C, resistors and caps low and 3.39 at fs, 0 C, resistors and caps high, under the specification's 4. A fast PMOS behind a slow NMOS conducts backwards at the top of the band, and the match gains efficiency across it.
 - The reflect state keeps only 10 to 41% of the harvest state's pin power at ff_hot and at the cap-high pairings, because the capacitance step that holds abs(dGamma) at 0.5 at ff, 70 C, cap high detunes the match far at the corners where the node is already high. A long frame there can pull VOUT towards PG's falling threshold. The frame figure comes with the uplink encoder.
