@@ -550,4 +550,5 @@ project that covers it. Rows marked "not built yet" stay in
        limitations named one corner or voltage.
      - moderate
      - Claims narrowed. Circuit unchanged.
-     - Datasheet, Known limitations
+     - No bench. Known limitations, ``monitor-vref-partial`` in
+       ``signoff/pending``
