@@ -32,34 +32,34 @@ The RF pins enter on the south edge into the backscatter modulator, then the mat
 
 ## Results
 
-The figures below come from the CI run of commit 6993725 (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-25), which took 38.0 minutes of wall time (2,277 s, all of it `make test`: 189 pytest cases passed and one listed miss failed as expected (xfail), then the four configurations side by side). wendra_leaves (DRC in the KLayout deck and Magic, LVS and extraction of the seven drawn leaves, a row on each, and the planted core slip caught by LVS) and wendra_macro (DRC, LVS, extraction and LEF of the top cell, the whole macro's row, and the planted pin-label slip caught by LVS) gave SIGNOFF PASS. wendra and crossings gave SIGNOFF OPEN. In wendra every row that has a bench is met, all three planted faults are caught, and the seven rows of the uplink encoder are open because their benches come with the encoder. In crossings every row is met but the model's dynamic range at the two fs corners (3.48 and 3.39 against 4), which stays open after three recorded attempts (doc/design_notes.md, Model). The open items are listed in signoff/pending below.
+The figures below come from the CI run of commit 53e053b (`bash .ci/run` in a fresh clone, with an empty HOME, on 8 cores, 2026-12-25), which took 65.0 minutes of wall time (3,902 s, all of it `make test`: 189 pytest cases passed and one listed miss failed as expected (xfail), then the four configurations side by side). wendra_leaves (DRC in the KLayout deck and Magic, LVS and extraction of the seven drawn leaves, a row on each, and the planted core slip caught by LVS) and wendra_macro (DRC, LVS, extraction and LEF of the top cell, the whole macro's row, and the planted pin-label slip caught by LVS) gave SIGNOFF PASS. wendra and crossings gave SIGNOFF OPEN. In wendra every row that has a bench is met, all three planted faults are caught, and the seven rows of the uplink encoder are open because their benches come with the encoder. In crossings every row is met but the model's dynamic range at the two fs corners (3.48 and 3.39 against 4), which stays open after three recorded attempts (doc/design_notes.md, Model). The open items are listed in signoff/pending below.
 
-CI aims at 30 minutes. This run missed the aim by 8 minutes. Its ledger counts 15,644 CPU-s of simulation, so the cores were busy for 86% of the wall time, and the seven model runs, which start first and each need about 830 CPU-s on an idle core, took 23 to 31 minutes of wall time beside everything else. An earlier CI run of commit f791cdb, the same design with the same run order, gave values.csv equal line for line and took 30.3 minutes (1,816 s) with 12,395 CPU-s: the same runs cost 26% more CPU in the later run, whose cause was not traced. A run of 4505c4d, which moved the crossings' model rows first, failed because all seven model runs passed signoff's default 30 minutes. The model bench now has 60 minutes and the rows are in their earlier order (doc/design_notes.md, Benches). Against the run of 4e6477d (29.6 minutes, about 11,400 CPU-s), the pce, ratio and sense searches saved about 4,100 CPU-s, which the modulator's rows and fault and above all the two fs model runs (about 1,700 CPU-s on an idle core) took back in part. The ledger of this run (`make ledger`):
+CI aims at 30 minutes. This run missed the aim by 35 minutes. Every row, verdict and further figure below equals that of the CI run of commit 6993725, the same design, which took 38.0 minutes (2,277 s) with 15,644 CPU-s. This run's ledger counts 26,970 CPU-s for the same 114 runs, 72% more, and the cores were busy for 86% of the wall time in both runs. The cause of the higher CPU cost was not traced. The longest model run took 1,718 CPU-s against 1,069, and the seven model runs took 34 to 53 minutes of wall time, close to the 60 minutes that the model bench allows (doc/design_notes.md, Benches). Against the run of 4e6477d (29.6 minutes, about 11,400 CPU-s), the pce, ratio and sense searches saved about 4,100 CPU-s, which the modulator's rows and fault and above all the two fs model runs took back in part. The ledger of this run (`make ledger`):
 
 | Configuration | Runs | CPU-s | Longest run (CPU-s) |
 |---|---|---|---|
-| crossings | 26 | 6,550 | 1,069 |
-| wendra | 64 | 8,455 | 1,049 |
-| wendra_leaves | 21 | 420 | 75 |
-| wendra_macro | 3 | 220 | 75 |
-| all | 114 | 15,644 | 1,069 |
+| crossings | 26 | 11,247 | 1,708 |
+| wendra | 64 | 14,327 | 1,718 |
+| wendra_leaves | 21 | 886 | 173 |
+| wendra_macro | 3 | 510 | 171 |
+| all | 114 | 26,970 | 1,718 |
 
 The benches that cost most, from the same ledger (`make ledger`, ngspice's own CPU time of each run, and for the model bench the CPU time of its ngspice children):
 
 | Configuration | Bench | Runs | CPU-s | Longest run (CPU-s) |
 |---|---|---|---|---|
-| crossings | model | 4 | 4,149 | 1,069 |
-| wendra | model | 3 | 3,132 | 1,049 |
-| wendra | pce | 11 | 1,853 | 198 |
-| crossings | sense | 4 | 1,326 | 334 |
-| wendra | sense | 3 | 973 | 327 |
-| wendra | clamp | 3 | 702 | 237 |
-| crossings | startup | 4 | 486 | 130 |
-| wendra | ratio | 2 | 390 | 215 |
+| crossings | model | 4 | 6,526 | 1,708 |
+| wendra | model | 3 | 5,092 | 1,718 |
+| wendra | pce | 11 | 3,419 | 435 |
+| crossings | sense | 4 | 2,506 | 664 |
+| wendra | sense | 3 | 1,619 | 578 |
+| wendra | clamp | 3 | 1,225 | 428 |
+| crossings | startup | 4 | 887 | 245 |
+| wendra | ratio | 2 | 793 | 436 |
 
 Transistor figures are from ngspice with junction areas, on capacitance-only extractions. The Netlist column says what each row simulates. Benches of the whole macro (function, sense, pce, clamp, startup, step, and the model's comparison runs) instantiate wendra, with MOD held low, and simulate its flat extraction, which holds the top cell's wiring. The block benches (idle, pgood, loop, limiter, modulator, the model's block runs and the ratio bench) instantiate leaves and simulate the leaves' own extractions. The modulator bench runs the board, the match, the core and the modulator. The rows of wendra_leaves that run the function bench join the leaf extractions through the schematic of the top cell, since that configuration lists the leaves only. Corners are tt (27 C), ss_cold (ss, 0 C, high resistance, high capacitance) and ff_hot (ff, 70 C, low resistance, low capacitance), and mismatch runs use 8 fixed seeds at tt. The rows after the last locked one come from signoff/crossings.toml (corners named after their pairing, fs_cold_high being fs, 0 C, resistors and caps high), signoff/wendra_leaves.toml and signoff/wendra_macro.toml. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-The rows are copied from the run's build/signoff/NAME/spec/table.md for the four configurations, with the Netlist column added. The descriptions of the two rows with VREF at 0 were narrowed after that run to say that they are judged from 0.6 V of VOUT. All five planted faults were caught: the long divider segment (in the schematic and the layout) by pg_hysteresis, the gate coupling capacitors on the same-side RF node by the function row, the modulator's bias resistors returned to MOD instead of MODB by the modulator row, the MP2 gate stub on the GP1 track by LVS of wendra_rect, and the VREF pin label on the PG strap by LVS of the macro.
+The rows are copied from the run's build/signoff/NAME/spec/table.md for the four configurations, with the Netlist column added. All five planted faults were caught: the long divider segment (in the schematic and the layout) by pg_hysteresis, the gate coupling capacitors on the same-side RF node by the function row, the modulator's bias resistors returned to MOD instead of MODB by the modulator row, the MP2 gate stub on the GP1 track by LVS of wendra_rect, and the VREF pin label on the PG strap by LVS of the macro.
 
 | Row | Limit | Worst | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|

@@ -51,7 +51,7 @@ Available power is the source's available power. PCE is the load's power over th
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors on the macro's flat extraction ("macro"), or from transistors on the extraction of the leaves that the bench instantiates ("leaves"). Every figure is with MOD low, but those of the modulator. Figures of the whole macro, the blocks and the model are from the CI run that the README's results table names (commit 6993725). The 100 kOhm figures and the curves are from `make curves` (datasheet/runs.md).
+The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low). Min and max are over the three corners. The source column says whether a figure comes from the model, from transistors on the macro's flat extraction ("macro"), or from transistors on the extraction of the leaves that the bench instantiates ("leaves"). Every figure is with MOD low, but those of the modulator. Figures of the whole macro, the blocks and the model are from the CI run that the README's results table names (commit 53e053b). The 100 kOhm figures and the curves are from `make curves` (datasheet/runs.md).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
